@@ -1,0 +1,49 @@
+# Merpace PLL macro
+
+PYTHON  ?= python3
+CONFIG  := signoff/merpace.toml
+BUILD   := build
+
+.PHONY: all rtl check test-measure test-logic signoff sim unit clean
+
+all: rtl
+
+# compile the logic and its benches
+rtl: $(BUILD)/band_select_tb.vvp $(BUILD)/search_tb.vvp
+
+$(BUILD)/band_select_tb.vvp: rtl/band_select.sv rtl/band_select_tb.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/search_tb.vvp: rtl/band_select.sv benches/search_tb.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+# tests, then the whole sign-off
+check: test-measure test-logic signoff
+
+test-measure:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: $(BUILD)/band_select_tb.vvp
+	vvp -n $< | tee $(BUILD)/band_select_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/band_select_tb.log
+
+signoff: rtl
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# the loop locking at the typical corner, with a plot
+sim: rtl
+	signoff sim $(CONFIG) acquire --corner typical
+	cp $(BUILD)/signoff/merpace.sim.acquire/spec/acquire/typical/acquire.png $(BUILD)/acquire_typical.png
+	@echo "plot: $(BUILD)/acquire_typical.png"
+
+# block benches at the typical corner, outside CI
+unit:
+	$(PYTHON) tools/unit.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,182 @@
+"""Closed-loop benches of the whole core at N = 48: lock and acquire."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import bandsearch  # noqa: E402
+import pllmeasure  # noqa: E402
+import spicerun  # noqa: E402
+import vcochar  # noqa: E402
+
+RATIO_N = 48
+HIGH_RANGE = 1
+TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
+RUN_US = 2.2
+PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
+RING_KICK = ".ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={vdd}"
+SAVED = "ref fb vctrl"
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                         "sg13g2_stdcell.spice")
+
+
+def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE):
+    """The core with its bias feed, a 50 ohm reference and the clock-tree load."""
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Xfeed ibias vdd 0 ibias_feed",
+        "Rref refsrc ref 50",
+        "Xpll ref ibias range band0 band1 band2 band3 hold align r0 r1 r2 r3 r4 fb clk vctrl vdd 0 pll",
+        "Cclk clk 0 50f",
+        f"Vrange range 0 {vdd * high}",
+    ]
+    lines += [f"Vb{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(4)]
+    lines += [f"Vr{k} r{k} 0 {vdd * ((ratio >> k) & 1)}" for k in range(5)]
+    lines.append(RING_KICK.format(vdd=vdd))
+    return lines
+
+
+def reference(vdd, first_edge_s):
+    """20 MHz with 100 ps edges whose first rising midpoint is at first_edge_s."""
+    delay = first_edge_s - 50e-12
+    return f"Vref refsrc 0 pulse(0 {vdd} {delay:.6e} 100p 100p 24.9n 50n)"
+
+
+def transient(stop_s, saves, out, current=False):
+    lines = [f"save {saves}" + (" vdd#branch" if current else ""), "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", f"tran 5p {stop_s:.6e} 0 5p"]
+    vectors = " ".join(f"v({node})" for node in saves.split())
+    if current:
+        vectors += " i(vdd)"
+    lines.append(f"wrdata {out} {vectors}")
+    return "\n".join(lines)
+
+
+def mean_power(data, vdd, start, stop):
+    """Supply power averaged from start to stop."""
+    time, current = data["time"], -data["i(vdd)"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise pllmeasure.MeasurementError("too few samples for the power average")
+    return vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def plot(data, fb_edges, path, release_s, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    stamps, frequency = pllmeasure.frequency_windows(fb_edges, RATIO_N)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot((stamps - release_s) * 1e6, frequency / 1e6, ".-", markersize=3)
+    top.axhline(TARGET_HZ / 1e6, color="grey", linewidth=0.8)
+    top.set_ylabel("output frequency (MHz)")
+    top.set_title(title)
+    bottom.plot((data["time"] - release_s) * 1e6, data["v(vctrl)"])
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time from release (us)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def lock(env):
+    vdd, work = env["vdd"], env["dir"]
+    code, table = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
+    print(f"  searched code {code}", flush=True)
+    vlock, flock, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
+    print(f"  locked vctrl {vlock:.4f} V ({flock / 1e6:.2f} MHz), Kvco/f {slope:.3f} /V", flush=True)
+    vstart = vlock + 0.010
+    align_fall = 3e-9
+    start = [f".ic v(vctrl)={vstart:.5f} v(xpll.xlf.nz)={vstart:.5f}", PFD_RESET_STATE.format(vdd=vdd),
+             "Vhold hold 0 0", f"Valign align 0 pwl(0 {vdd} {align_fall:.4e} {vdd} {align_fall + 100e-12:.4e} 0)"]
+
+    # find the first divided edge after align falls, reference held low
+    deck = os.path.join(work, "prerun.spice")
+    body = core(vdd, code) + start + ["Vref refsrc 0 0"]
+    spicerun.write_deck(deck, "lock pre-run", env, "\n".join(body), transient(120e-9, "fb", "prerun.data"),
+                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice"))
+    spicerun.run_ngspice(deck, os.path.join(work, "prerun.log"), 1800)
+    data = pllmeasure.read_wrdata(os.path.join(work, "prerun.data"))
+    first_fb = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
+    if first_fb.size == 0:
+        raise pllmeasure.MeasurementError("pre-run gave no divided edge")
+    print(f"  first divided edge {first_fb[0] * 1e9:.3f} ns", flush=True)
+
+    # closed loop from the aligned start
+    deck = os.path.join(work, "lock.spice")
+    body = core(vdd, code) + start + [reference(vdd, first_fb[0])]
+    spicerun.write_deck(deck, "lock", env, "\n".join(body), transient(RUN_US * 1e-6, SAVED, "lock.data", True),
+                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice"))
+    spicerun.run_ngspice(deck, os.path.join(work, "lock.log"), 3 * 3600)
+    data = pllmeasure.read_wrdata(os.path.join(work, "lock.data"))
+    end = data["time"][-1]
+    ref_edges = pllmeasure.edges(data["time"], data["v(ref)"], vdd / 2)
+    fb_edges = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
+    skew = fb_edges[0] - ref_edges[0]
+    settle = pllmeasure.settle_time(fb_edges, RATIO_N, end, start_time=ref_edges[0])
+    offset = pllmeasure.static_phase_offset(ref_edges, fb_edges, end)
+    earlier = pllmeasure.static_phase_offset(ref_edges[:-4], fb_edges[fb_edges < ref_edges[-5] + 25e-9],
+                                             ref_edges[-5] + 25e-9)
+    window = 4 / pllmeasure.REFERENCE_HZ
+    power = mean_power(data, vdd, end - window, end)
+    plot(data, fb_edges, os.path.join(work, "lock.png"), ref_edges[0], f"lock, {env['name']}")
+    print(f"residual_skew_ps = {skew * 1e12:.2f}")
+    print(f"locked_vctrl_v = {vlock:.4f}")
+    print(f"searched_code = {code}")
+    print(f"kvco_over_f = {slope:.4f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"static_phase_offset_ps = {abs(offset) * 1e12:.2f}")
+    print(f"offset_drift_ps = {abs(offset - earlier) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+def acquire(env):
+    vdd, work = env["vdd"], env["dir"]
+    code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
+    print(f"  searched code {code}", flush=True)
+
+    # kit flip-flops clocked by the buffered reference release align on a rising edge and hold on the next falling one
+    first_ref = 10e-9
+    release_request = first_ref + 2 * 50e-9 + 12.5e-9
+    body = core(vdd, code) + [
+        reference(vdd, first_ref),
+        f".ic v(xpll.xlf.nz)={vdd / 2:.4f} v(vctrl)={vdd / 2:.4f}",
+        "Xrefbuf1 refb1 ref vdd 0 sg13g2_inv_1",
+        "Xrefbuf2 refb2 refb1 vdd 0 sg13g2_inv_1",
+        "Xrefinv refn refb2 vdd 0 sg13g2_inv_1",
+        f"Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
+        f"Vreq request 0 pwl(0 0 {release_request:.4e} 0 {release_request + 100e-12:.4e} {vdd})",
+        "Xalign released align refb2 request rst_n vdd 0 sg13g2_dfrbp_1",
+        "Xhold held hold refn released rst_n vdd 0 sg13g2_dfrbp_1",
+    ]
+    deck = os.path.join(work, "acquire.spice")
+    spicerun.write_deck(deck, "acquire", env, "\n".join(body),
+                        transient(RUN_US * 1e-6 + 150e-9, SAVED + " align hold", "acquire.data"),
+                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice", KIT_CELLS))
+    spicerun.run_ngspice(deck, os.path.join(work, "acquire.log"), 3 * 3600)
+    data = pllmeasure.read_wrdata(os.path.join(work, "acquire.data"))
+    end = data["time"][-1]
+    align_fall = pllmeasure.edges(data["time"], data["v(align)"], vdd / 2, rising=False)
+    hold_fall = pllmeasure.edges(data["time"], data["v(hold)"], vdd / 2, rising=False)
+    if align_fall.size != 1 or hold_fall.size != 1:
+        raise pllmeasure.MeasurementError(f"release gave {align_fall.size} align and {hold_fall.size} hold edges")
+    fb_edges = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
+    error = pllmeasure.frequency_error_pct(fb_edges, RATIO_N, end)
+    settle = pllmeasure.settle_time(fb_edges, RATIO_N, end, start_time=align_fall[0])
+    plot(data, fb_edges, os.path.join(work, "acquire.png"), align_fall[0], f"acquisition, {env['name']}")
+    print(f"searched_code = {code}")
+    print(f"release_gap_ns = {(hold_fall[0] - align_fall[0]) * 1e9:.2f}")
+    print(f"frequency_error_pct = {error:.4f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
+
+
+def main():
+    env = spicerun.corner()
+    print(f"{sys.argv[1]} at {env['name']}: N = {RATIO_N}, range {HIGH_RANGE}", flush=True)
+    {"lock": lock, "acquire": acquire}[sys.argv[1]](env)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+"""VCO tuning runs on transistors: the VCO with its divider, buffer and bias, at chosen codes and voltages."""
+
+import os
+
+import numpy as np
+
+import pllmeasure
+import spicerun
+
+RUN_NS = 30.0
+MEASURE_FROM_NS = 10.0
+RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
+
+
+def circuit(vdd, ratio=16):
+    """The VCO loaded as in the core: divider, output buffer into 50 fF, pump bias for nbias."""
+    bits = [(ratio >> k) & 1 for k in range(5)]
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Xfeed ibias vdd 0 ibias_feed",
+        "Xcp upb dn cpout ibias nbias vdd 0 chargepump",
+        f"Vupb upb 0 {vdd}",
+        "Vdn dn 0 0",
+        f"Vcpout cpout 0 {vdd / 2}",
+        "Vctl ctl 0 0.6",
+        "Rctl ctl vctrl 1k",
+        "Vb0 band0 0 0", "Vb1 band1 0 0", "Vb2 band2 0 0", "Vb3 band3 0 0",
+        "Vrange range 0 0",
+        "Vhold hold 0 0",
+        "Xvco vctrl band0 band1 band2 band3 range hold nbias out vdd 0 vco",
+        "Xdiv out r0 r1 r2 r3 r4 align fb vdd 0 divider",
+        "Valign align 0 0",
+        "Xbuf out clk vdd 0 clkbuf",
+        "Cclk clk 0 50f",
+        "Cwout out 0 6f",
+        "Cwfb fb 0 10f",
+        "Cpfd fb 0 3f",
+    ]
+    lines += [f"Vr{k} r{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
+    lines.append(RING_KICK.format(vdd=vdd))
+    return "\n".join(lines)
+
+
+def control(points, vdd, prefix, run_ns=RUN_NS, saves="out"):
+    """One transient a point, each writing its waveform."""
+    lines = [f"save {saves}", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for index, point in enumerate(points):
+        code, high = point["code"], point["range"]
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc={vdd * ((code >> bit) & 1)}")
+        lines.append(f"alter vrange dc={vdd * high}")
+        if point.get("vctrl") is None:
+            lines += [f"alter vhold dc={vdd}", "alter rctl resistance=1e12"]
+        else:
+            lines += ["alter vhold dc=0", "alter rctl resistance=1k", f"alter vctl dc={point['vctrl']}"]
+        if point.get("temp") is not None:
+            lines.append(f"option temp={point['temp']}")
+        lines += [f"tran 2p {run_ns}n 0 2p",
+                  f"wrdata {prefix}_{index}.data " + " ".join(f"v({node})" for node in saves.split()),
+                  "destroy all"]
+    return "\n".join(lines)
+
+
+def frequencies(env, points, prefix, ratio=16, timeout_s=3600):
+    """Frequency of `out` in Hz at each point, from its edges after start-up."""
+    work = env["dir"]
+    deck = os.path.join(work, f"{prefix}.spice")
+    spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio),
+                        control(points, env["vdd"], prefix), includes=("spice/divider.spice",
+                                                                       "benches/ibias_feed.spice"))
+    spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s)
+    result = []
+    for index, point in enumerate(points):
+        data = pllmeasure.read_wrdata(os.path.join(work, f"{prefix}_{index}.data"))
+        rising = pllmeasure.edges(data["time"], data["v(out)"], env["vdd"] / 2)
+        rising = rising[rising > MEASURE_FROM_NS * 1e-9]
+        if rising.size < 5:
+            raise pllmeasure.MeasurementError(f"{prefix} point {point}: VCO gave {rising.size} edges")
+        result.append((rising.size - 1) / (rising[-1] - rising[0]))
+    return result
+
+
+def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.55, 0.65)):
+    """Control voltage at which the VCO runs at target_hz, by secant steps on log frequency."""
+    low_v, high_v = first
+    low_f, high_f = frequencies(env, [{"code": code, "range": high, "vctrl": v} for v in first], prefix + "_0")
+    for step in range(1, 8):
+        slope = np.log(high_f / low_f) / (high_v - low_v)
+        guess = high_v + np.log(target_hz / high_f) / slope
+        guess = float(np.clip(guess, 0.2, env["vdd"]))
+        (guess_f,) = frequencies(env, [{"code": code, "range": high, "vctrl": guess}], f"{prefix}_{step}")
+        if abs(guess - high_v) < tolerance_v:
+            return guess, guess_f, slope
+        low_v, low_f, high_v, high_f = high_v, high_f, guess, guess_f
+    raise pllmeasure.MeasurementError(f"locked control voltage not found to {tolerance_v} V")
