@@ -53,39 +53,69 @@ def pump_current(env):
         "Vupb upb 0 0", "Vdn dn 0 0",
     ])
     control = "\n".join([
-        "op", "let iup = -i(vout)", f"alter vupb dc={env['vdd']}", f"alter vdn dc={env['vdd']}", "op",
-        "let idn = i(vout)", "echo pump $&iup $&idn",
+        "op", "let iup = -i(vout)", "echo pump_up $&iup",
+        f"alter vupb dc={env['vdd']}", f"alter vdn dc={env['vdd']}", "op", "let idn = i(vout)", "echo pump_down $&idn",
     ])
     deck = os.path.join(work, "pump_icp.spice")
     spicerun.write_deck(deck, "pump current", env, body, control, includes=("benches/ibias_feed.spice",))
     output = spicerun.run_ngspice(deck, os.path.join(work, "pump_icp.log"), 600)
-    fields = [line.split() for line in output.splitlines() if line.startswith("pump ")]
-    if len(fields) != 1:
+    values = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("pump_up", "pump_down"):
+            values[fields[0]] = float(fields[1])
+    if len(values) != 2:
         raise spicerun.SimulationError("pump current not printed")
-    return float(fields[0][1]), float(fields[0][2])
+    return abs(values["pump_up"]), abs(values["pump_down"])
+
+
+def divider_run(env, n):
+    """Input periods between divided edges for one ratio, with the VCO at its top speed."""
+    point = {"code": 15, "range": 1, "vctrl": env["vdd"]}
+    prefix = f"divider_{n}"
+    deck = os.path.join(env["dir"], prefix + ".spice")
+    spicerun.write_deck(deck, f"divider at top speed, N={n}", env, vcochar.circuit(env["vdd"], n - 32),
+                        vcochar.control([point], env["vdd"], prefix, run_ns=30.0 + 4.2 * n, saves="out fb"),
+                        includes=("spice/divider.spice", "benches/ibias_feed.spice"))
+    spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600)
+    data = pllmeasure.read_wrdata(os.path.join(env["dir"], prefix + "_0.data"))
+    fin = pllmeasure.edges(data["time"], data["v(out)"], env["vdd"] / 2)
+    fb = pllmeasure.edges(data["time"], data["v(fb)"], env["vdd"] / 2)
+    fb = fb[fb > 10e-9]
+    counts = pllmeasure.period_count(fin, fb) if fb.size >= 2 else []
+    top = (fin.size - 1) / (fin[-1] - fin[0])
+    print(f"  N={n} at {top / 1e9:.2f} GHz: periods {counts}", flush=True)
+    return len(counts) >= 2 and all(count == n for count in counts)
 
 
 def divider_check(env):
-    """Input periods between divided edges at the VCO's top speed, for ratios that exercise every cell."""
-    errors = 0
-    work = env["dir"]
-    for n in DIVIDER_RATIOS:
-        point = {"code": 15, "range": 1, "vctrl": env["vdd"]}
-        prefix = f"divider_{n}"
-        deck = os.path.join(work, prefix + ".spice")
-        spicerun.write_deck(deck, f"divider at top speed, N={n}", env, vcochar.circuit(env["vdd"], n - 32),
-                            vcochar.control([point], env["vdd"], prefix, run_ns=30.0 + 4.2 * n, saves="out fb"),
-                            includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-        spicerun.run_ngspice(deck, os.path.join(work, prefix + ".log"), 1800)
-        data = pllmeasure.read_wrdata(os.path.join(work, prefix + "_0.data"))
-        fin = pllmeasure.edges(data["time"], data["v(out)"], env["vdd"] / 2)
-        fb = pllmeasure.edges(data["time"], data["v(fb)"], env["vdd"] / 2)
-        counts = pllmeasure.period_count(fin, fb[fb > 10e-9]) if fb[fb > 10e-9].size >= 2 else []
-        top = (fin.size - 1) / (fin[-1] - fin[0])
-        good = len(counts) >= 2 and all(count == n for count in counts)
-        errors += not good
-        print(f"  N={n} at {top / 1e9:.2f} GHz: periods {counts}", flush=True)
-    return errors
+    """Ratios that exercise every cell's swallow, at the VCO's top speed; returns the number wrong."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        good = list(pool.map(lambda n: divider_run(env, n), DIVIDER_RATIOS))
+    return good.count(False)
+
+
+def startup_run(env, point):
+    prefix = f"latched_{point['range']}_{point['code']}"
+    try:
+        (value,) = vcochar.frequencies(env, [point], prefix, start=vcochar.RING_LATCHED)
+    except pllmeasure.MeasurementError as exc:
+        print(f"  latched start, range {point['range']} code {point['code']}: {exc}", flush=True)
+        return False
+    print(f"  latched start, range {point['range']} code {point['code']}: {value / 1e6:.0f} MHz", flush=True)
+    return True
+
+
+def startup_check(env):
+    """Start from the common-mode latch at codes 0 and 15 of both ranges; returns the number that fail.
+
+    The ring nodes are held latched while the operating point is found, so the bias is up and only the
+    keepers can start the ring.
+    """
+    points = [{"code": c, "range": r, "vctrl": 0.6} for r in (0, 1) for c in (0, 15)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        good = list(pool.map(lambda point: startup_run(env, point), points))
+    return good.count(False)
 
 
 def main():
@@ -129,6 +159,7 @@ def main():
 
     up, down = pump_current(env)
     divider_errors = divider_check(env)
+    startup_failures = startup_check(env)
 
     print(f"search_failures = {len(failed)}")
     if failed:
@@ -139,6 +170,7 @@ def main():
     print(f"kvco_over_f_max = {max(kvco):.4f}")
     print(f"icp_ua = {0.5 * (up + down) * 1e6:.3f}")
     print(f"divider_errors = {divider_errors}")
+    print(f"startup_failures = {startup_failures}")
     return 0
 
 

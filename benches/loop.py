@@ -46,7 +46,7 @@ def reference(vdd, first_edge_s):
 
 def transient(stop_s, saves, out, current=False):
     lines = [f"save {saves}" + (" vdd#branch" if current else ""), "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", f"tran 5p {stop_s:.6e} 0 5p"]
+             "option numdgt=9", f"tran 10p {stop_s:.6e} 0 10p"]
     vectors = " ".join(f"v({node})" for node in saves.split())
     if current:
         vectors += " i(vdd)"

@@ -49,10 +49,11 @@ module search_tb;
     end
 
     // divided VCO: held low by align, stopped where the code is not measured
+    // A code is asked for only once a count window opens on it, so the wait after reset costs no run.
     always begin
         real half_ns;
         if (align || hold === 1'bx || table_mhz[range][band] <= 0.0) begin
-            if (!align && table_mhz[range][band] <= 0.0 && rst_n && !missing) begin
+            if (dut.window && table_mhz[range][band] <= 0.0 && !missing) begin
                 missing = 1'b1;
                 $display("need %0d %0d", range, band);
             end

@@ -5,16 +5,16 @@
 .subckt divider fin ratio0 ratio1 ratio2 ratio3 ratio4 align fb vdd vss
 
 * retime align to a falling fin edge
-* The cells clock on falling fin, and their clock gate only changes while fin
-* is low or rising, so a release can never leave the first cell a runt pulse.
+* The cells clock on falling fin and their clock gate follows align only while
+* fin is low or rising, so a release never leaves the first cell a runt pulse.
 XMin finb fin vss vss sg13_lv_nmos w=0.3u l=0.13u      ; light extra load on the VCO
 XMip finb fin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMs1a sa align vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMs1a sa align vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; align is slow, minimum-size flip-flop
 XMs1b sx finb sa vdd sg13_lv_pmos w=0.5u l=0.13u
 XMs1c sx align vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMs2a sy finb vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XMs2b sy sx sb vss sg13_lv_nmos w=0.6u l=0.13u
-XMs2c sb finb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMs2b sy sx sn vss sg13_lv_nmos w=0.6u l=0.13u
+XMs2c sn finb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMs3a alignb sy vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMs3b alignb sy sc vss sg13_lv_nmos w=0.6u l=0.13u
 XMs3c sc finb vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -23,7 +23,7 @@ XMs3c sc finb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMrn aligns alignb vss vss sg13_lv_nmos w=0.6u l=0.13u   ; five cells and wire, about 20 fF
 XMrp aligns alignb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* chain of 2/3 cells, fastest first
+* chain the 2/3 cells, fastest first
 Xc0 fin mod1 ratio0 aligns f1 mod0 vdd vss divcell
 Xc1 f1 mod2 ratio1 aligns f2 mod1 vdd vss divcell
 Xc2 f2 mod3 ratio2 aligns f3 mod2 vdd vss divcell
@@ -37,13 +37,13 @@ XMb2n fb fbb vss vss sg13_lv_nmos w=1u l=0.13u         ; PFD input buffer and ro
 XMb2p fb fbb vdd vdd sg13_lv_pmos w=2.2u l=0.13u
 
 * estimated wire loads
-Cws1 sa vss 2f
-Cws2 sx vss 2f
-Cws3 sy vss 2f
-Cws4 sb vss 2f
-Cws5 sc vss 2f
-Cws6 alignb vss 2f
-Cws7 finb vss 2f
+Cws1 finb vss 2f
+Cws2 sa vss 2f
+Cws3 sx vss 2f
+Cws4 sy vss 2f
+Cws5 sn vss 2f
+Cws6 sc vss 2f
+Cws7 alignb vss 2f
 Cwr aligns vss 5f
 Cw0 mod0 vss 5f
 Cw1 f1 vss 5f

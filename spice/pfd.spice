@@ -2,7 +2,7 @@
 
 .subckt pfd ref fb hold upb dn vdd vss
 
-* ref buffer
+* ref buffer, light load on the 50 ohm source
 XMref_in_n ref_b ref vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMref_in_p ref_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMref_out_n ref_clk ref_b vss vss sg13_lv_nmos w=1u l=0.13u
@@ -14,80 +14,77 @@ XMfb_in_p fb_b fb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMfb_out_n fb_clk fb_b vss vss sg13_lv_nmos w=1u l=0.13u
 XMfb_out_p fb_clk fb_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* UP flip-flop, D tied high
+* UP flip-flop, D tied high, 2u gates for about 100 ps from clock to output
+* An arm latch is set while the clock is low and the output latch on its rising edge.
 * up_arm = nand(ref_clk, up_arm_b)
-XMua_n1 up_arm ref_clk ua_x vss sg13_lv_nmos w=1u l=0.13u
-XMua_n2 ua_x up_arm_b vss vss sg13_lv_nmos w=1u l=0.13u
-XMua_p1 up_arm ref_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMua_p2 up_arm up_arm_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMua_n1 up_arm ref_clk ua_x vss sg13_lv_nmos w=2u l=0.13u
+XMua_n2 ua_x up_arm_b vss vss sg13_lv_nmos w=2u l=0.13u
+XMua_p1 up_arm ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMua_p2 up_arm up_arm_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 * up_arm_b = nand(reset_b, up_arm)
-XMub_n1 up_arm_b reset_b ub_x vss sg13_lv_nmos w=1u l=0.13u
-XMub_n2 ub_x up_arm vss vss sg13_lv_nmos w=1u l=0.13u
-XMub_p1 up_arm_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMub_p2 up_arm_b up_arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMub_n1 up_arm_b reset_b ub_x vss sg13_lv_nmos w=2u l=0.13u
+XMub_n2 ub_x up_arm vss vss sg13_lv_nmos w=2u l=0.13u
+XMub_p1 up_arm_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMub_p2 up_arm_b up_arm vdd vdd sg13_lv_pmos w=2u l=0.13u
 * up_set_b = nand(ref_clk, up_arm, reset_b)
-XMus_n1 up_set_b ref_clk us_x vss sg13_lv_nmos w=1.5u l=0.13u
-XMus_n2 us_x up_arm us_y vss sg13_lv_nmos w=1.5u l=0.13u
-XMus_n3 us_y reset_b vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMus_p1 up_set_b ref_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMus_p2 up_set_b up_arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMus_p3 up_set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMus_n1 up_set_b ref_clk us_x vss sg13_lv_nmos w=3u l=0.13u
+XMus_n2 us_x up_arm us_y vss sg13_lv_nmos w=3u l=0.13u
+XMus_n3 us_y reset_b vss vss sg13_lv_nmos w=3u l=0.13u
+XMus_p1 up_set_b ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMus_p2 up_set_b up_arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMus_p3 up_set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 * up_q = nand(up_set_b, up_q_b)
-XMuq_n1 up_q up_set_b uq_x vss sg13_lv_nmos w=1u l=0.13u
-XMuq_n2 uq_x up_q_b vss vss sg13_lv_nmos w=1u l=0.13u
-XMuq_p1 up_q up_set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMuq_p2 up_q up_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMuq_n1 up_q up_set_b uq_x vss sg13_lv_nmos w=2u l=0.13u
+XMuq_n2 uq_x up_q_b vss vss sg13_lv_nmos w=2u l=0.13u
+XMuq_p1 up_q up_set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMuq_p2 up_q up_q_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 * up_q_b = nand(reset_b, up_q)
-XMuqb_n1 up_q_b reset_b uqb_x vss sg13_lv_nmos w=1u l=0.13u
-XMuqb_n2 uqb_x up_q vss vss sg13_lv_nmos w=1u l=0.13u
-XMuqb_p1 up_q_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMuqb_p2 up_q_b up_q vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMuqb_n1 up_q_b reset_b uqb_x vss sg13_lv_nmos w=2u l=0.13u
+XMuqb_n2 uqb_x up_q vss vss sg13_lv_nmos w=2u l=0.13u
+XMuqb_p1 up_q_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMuqb_p2 up_q_b up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * DN flip-flop, a copy of the UP flip-flop
-XMda_n1 dn_arm fb_clk da_x vss sg13_lv_nmos w=1u l=0.13u
-XMda_n2 da_x dn_arm_b vss vss sg13_lv_nmos w=1u l=0.13u
-XMda_p1 dn_arm fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMda_p2 dn_arm dn_arm_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdb_n1 dn_arm_b reset_b db_x vss sg13_lv_nmos w=1u l=0.13u
-XMdb_n2 db_x dn_arm vss vss sg13_lv_nmos w=1u l=0.13u
-XMdb_p1 dn_arm_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdb_p2 dn_arm_b dn_arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMds_n1 dn_set_b fb_clk ds_x vss sg13_lv_nmos w=1.5u l=0.13u
-XMds_n2 ds_x dn_arm ds_y vss sg13_lv_nmos w=1.5u l=0.13u
-XMds_n3 ds_y reset_b vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMds_p1 dn_set_b fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMds_p2 dn_set_b dn_arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMds_p3 dn_set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdq_n1 dn_q dn_set_b dq_x vss sg13_lv_nmos w=1u l=0.13u
-XMdq_n2 dq_x dn_q_b vss vss sg13_lv_nmos w=1u l=0.13u
-XMdq_p1 dn_q dn_set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdq_p2 dn_q dn_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdqb_n1 dn_q_b reset_b dqb_x vss sg13_lv_nmos w=1u l=0.13u
-XMdqb_n2 dqb_x dn_q vss vss sg13_lv_nmos w=1u l=0.13u
-XMdqb_p1 dn_q_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdqb_p2 dn_q_b dn_q vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMda_n1 dn_arm fb_clk da_x vss sg13_lv_nmos w=2u l=0.13u
+XMda_n2 da_x dn_arm_b vss vss sg13_lv_nmos w=2u l=0.13u
+XMda_p1 dn_arm fb_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMda_p2 dn_arm dn_arm_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdb_n1 dn_arm_b reset_b db_x vss sg13_lv_nmos w=2u l=0.13u
+XMdb_n2 db_x dn_arm vss vss sg13_lv_nmos w=2u l=0.13u
+XMdb_p1 dn_arm_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdb_p2 dn_arm_b dn_arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMds_n1 dn_set_b fb_clk ds_x vss sg13_lv_nmos w=3u l=0.13u
+XMds_n2 ds_x dn_arm ds_y vss sg13_lv_nmos w=3u l=0.13u
+XMds_n3 ds_y reset_b vss vss sg13_lv_nmos w=3u l=0.13u
+XMds_p1 dn_set_b fb_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMds_p2 dn_set_b dn_arm vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMds_p3 dn_set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdq_n1 dn_q dn_set_b dq_x vss sg13_lv_nmos w=2u l=0.13u
+XMdq_n2 dq_x dn_q_b vss vss sg13_lv_nmos w=2u l=0.13u
+XMdq_p1 dn_q dn_set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdq_p2 dn_q dn_q_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdqb_n1 dn_q_b reset_b dqb_x vss sg13_lv_nmos w=2u l=0.13u
+XMdqb_n2 dqb_x dn_q vss vss sg13_lv_nmos w=2u l=0.13u
+XMdqb_p1 dn_q_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdqb_p2 dn_q_b dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * AND reset: both_b = nand(up_q, dn_q)
-XMand_n1 both_b up_q and_x vss sg13_lv_nmos w=1u l=0.13u
-XMand_n2 and_x dn_q vss vss sg13_lv_nmos w=1u l=0.13u
-XMand_p1 both_b up_q vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMand_p2 both_b dn_q vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMand_n1 both_b up_q and_x vss sg13_lv_nmos w=2u l=0.13u
+XMand_n2 and_x dn_q vss vss sg13_lv_nmos w=2u l=0.13u
+XMand_p1 both_b up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMand_p2 both_b dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* reset delay, long channels set the pulse width
-XMdel1_n del1 both_b vss vss sg13_lv_nmos w=0.5u l=0.5u
-XMdel1_p del1 both_b vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMdel2_n del2 del1 vss vss sg13_lv_nmos w=0.5u l=0.5u
-XMdel2_p del2 del1 vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMdel3_n reset del2 vss vss sg13_lv_nmos w=0.5u l=0.5u
-XMdel3_p reset del2 vdd vdd sg13_lv_pmos w=1u l=0.5u
+* reset delay, one stage gives about 325 ps of pulse with the latch and NOR delays
+XMdel_n reset both_b vss vss sg13_lv_nmos w=2u l=0.13u
+XMdel_p reset both_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* reset_b = nor(reset, hold)
-XMrb_n1 reset_b reset vss vss sg13_lv_nmos w=1u l=0.13u
-XMrb_n2 reset_b hold vss vss sg13_lv_nmos w=1u l=0.13u
-XMrb_p1 rb_x hold vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMrb_p2 reset_b reset rb_x vdd sg13_lv_pmos w=4u l=0.13u
+* reset_b = nor(reset, hold), sized for the twelve latch inputs
+XMrb_n1 reset_b reset vss vss sg13_lv_nmos w=4u l=0.13u
+XMrb_n2 reset_b hold vss vss sg13_lv_nmos w=4u l=0.13u
+XMrb_p1 rb_x hold vdd vdd sg13_lv_pmos w=16u l=0.13u
+XMrb_p2 reset_b reset rb_x vdd sg13_lv_pmos w=16u l=0.13u
 
-* output buffers, identical on both sides
+* output buffers, identical on both sides, a taper of two
 XMuo1_n up_o1 up_q vss vss sg13_lv_nmos w=1u l=0.13u
 XMuo1_p up_o1 up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMuo2_n up_o2 up_o1 vss vss sg13_lv_nmos w=2u l=0.13u
@@ -97,11 +94,12 @@ XMdo1_p dn_o1 dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMdo2_n dn_o2 dn_o1 vss vss sg13_lv_nmos w=2u l=0.13u
 XMdo2_p dn_o2 dn_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* upb inverter and the matching dn transmission gate
+* upb inverter for the UP switch and park gates, and the matching dn transmission gate
+* The gate has 0.3u channels so that its RC delay into the pump equals the inverter delay.
 XMupb_n upb up_o2 vss vss sg13_lv_nmos w=2u l=0.13u
 XMupb_p upb up_o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMdn_tg_n dn_o2 vdd dn vss sg13_lv_nmos w=2u l=0.13u
-XMdn_tg_p dn_o2 vss dn vdd sg13_lv_pmos w=4u l=0.13u
+XMdn_tg_n dn_o2 vdd dn vss sg13_lv_nmos w=2u l=0.3u
+XMdn_tg_p dn_o2 vss dn vdd sg13_lv_pmos w=4u l=0.3u
 
 * wire loads
 Cwref_b ref_b vss 2f
@@ -119,8 +117,6 @@ Cwdn_set_b dn_set_b vss 2f
 Cwdn_q dn_q vss 2f
 Cwdn_q_b dn_q_b vss 2f
 Cwboth_b both_b vss 2f
-Cwdel1 del1 vss 2f
-Cwdel2 del2 vss 2f
 Cwreset reset vss 2f
 Cwreset_b reset_b vss 4f
 Cwup_o1 up_o1 vss 2f

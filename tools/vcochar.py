@@ -7,12 +7,15 @@ import numpy as np
 import pllmeasure
 import spicerun
 
-RUN_NS = 30.0
-MEASURE_FROM_NS = 10.0
+RUN_NS = 36.0
+MEASURE_FROM_NS = 16.0
 RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
+# common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers can break
+RING_LATCHED = (".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={vdd} v(xvco.b2)={vdd} v(xvco.a3)=0 v(xvco.b3)=0 "
+                "v(xvco.a4)={vdd} v(xvco.b4)={vdd} v(xvco.vr)={vdd}")
 
 
-def circuit(vdd, ratio=16):
+def circuit(vdd, ratio=16, start=RING_KICK):
     """The VCO loaded as in the core: divider, output buffer into 50 fF, pump bias for nbias."""
     bits = [(ratio >> k) & 1 for k in range(5)]
     lines = [
@@ -37,11 +40,11 @@ def circuit(vdd, ratio=16):
         "Cpfd fb 0 3f",
     ]
     lines += [f"Vr{k} r{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
-    lines.append(RING_KICK.format(vdd=vdd))
+    lines.append(start.format(vdd=vdd))
     return "\n".join(lines)
 
 
-def control(points, vdd, prefix, run_ns=RUN_NS, saves="out"):
+def control(points, vdd, prefix, run_ns=RUN_NS, saves="out", uic=False):
     """One transient a point, each writing its waveform."""
     lines = [f"save {saves}", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for index, point in enumerate(points):
@@ -55,19 +58,19 @@ def control(points, vdd, prefix, run_ns=RUN_NS, saves="out"):
             lines += ["alter vhold dc=0", "alter rctl resistance=1k", f"alter vctl dc={point['vctrl']}"]
         if point.get("temp") is not None:
             lines.append(f"option temp={point['temp']}")
-        lines += [f"tran 2p {run_ns}n 0 2p",
+        lines += [f"tran 10p {run_ns}n 0 10p" + (" uic" if uic else ""),
                   f"wrdata {prefix}_{index}.data " + " ".join(f"v({node})" for node in saves.split()),
                   "destroy all"]
     return "\n".join(lines)
 
 
-def frequencies(env, points, prefix, ratio=16, timeout_s=3600):
+def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, uic=False):
     """Frequency of `out` in Hz at each point, from its edges after start-up."""
     work = env["dir"]
     deck = os.path.join(work, f"{prefix}.spice")
-    spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio),
-                        control(points, env["vdd"], prefix), includes=("spice/divider.spice",
-                                                                       "benches/ibias_feed.spice"))
+    spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio, start),
+                        control(points, env["vdd"], prefix, uic=uic),
+                        includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s)
     result = []
     for index, point in enumerate(points):

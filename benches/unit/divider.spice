@@ -2,57 +2,54 @@ Divider unit bench
 .include /work/scratch/header_typical.spice
 .include spice/divider.spice
 
-.param period=1n edge=40p
+.param period=1n edge=40p bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
-* bench inverter standing in for the VCO output stage and the reset logic
+* model the VCO output stage and the reset logic with plain inverters
 .subckt benchinv in out vdd vss wn=0.5u wp=1.2u
 XMn out in vss vss sg13_lv_nmos w={wn} l=0.13u
 XMp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends benchinv
 
-* supplies, the divider on its own source
+* power the divider from its own source
 Vdd vdd 0 {vdd}
 Vdiv vdiv 0 {vdd}
 
-* clock through two inverters as from the VCO
+* drive the clock through two inverters as from the VCO
 Vosc osc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 Xosc1 osc oscb vdd 0 benchinv wn=0.5u wp=1.2u
 Xosc2 oscb fin vdd 0 benchinv wn=1.5u wp=3.5u
 Cwfin fin 0 5f
 Cbuf fin 0 3f
 
-* align held high for 4 ns, then released
+* hold align high for 4 ns, then release it
 Valign alsrc 0 pwl(0 {vdd} 3.9n {vdd} 4n 0)
 Xal1 alsrc alignb vdd 0 benchinv
 Xal2 alignb align vdd 0 benchinv
 
-* ratio bits from static logic outputs
-Vr0 r0 0 0
-Vr1 r1 0 0
-Vr2 r2 0 0
-Vr3 r3 0 0
-Vr4 r4 0 0
+* set the ratio from static logic outputs
+Vr0 r0 0 {vdd*bit0}
+Vr1 r1 0 {vdd*bit1}
+Vr2 r2 0 {vdd*bit2}
+Vr3 r3 0 {vdd*bit3}
+Vr4 r4 0 {vdd*bit4}
 Rr0 r0 ratio0 2k
 Rr1 r1 ratio1 2k
 Rr2 r2 ratio2 2k
 Rr3 r3 ratio3 2k
 Rr4 r4 ratio4 2k
 
-* divider with the PFD input buffer as load
+* load fb with the PFD input buffer
 Xdut fin ratio0 ratio1 ratio2 ratio3 ratio4 align fb vdiv 0 divider
 Cpfd fb 0 5f
 
 .control
 set num_threads=1
-save v(fb) v(align) i(Vdiv)
-let edge = 40e-12
-let vsup = 1.2
+save v(fb) v(align) v(vdiv) i(Vdiv)
 
 * sweep ratios at two clock frequencies
 foreach fmhz 1260 2000
   let per = 1e-6 / $fmhz
-  let high = per/2 - edge
-  alter @Vosc[pulse] = [ 0 $&vsup 0 $&edge $&edge $&high $&per ]
+  alterparam period=$&per
   foreach n 32 33 34 36 40 47 48 63
     echo "running N = $n at $fmhz MHz"
 
@@ -63,11 +60,12 @@ foreach fmhz 1260 2000
     let b2 = floor(r/4) - 2*floor(r/8)
     let b3 = floor(r/8) - 2*floor(r/16)
     let b4 = floor(r/16)
-    alter Vr0 dc = $&b0 * $&vsup
-    alter Vr1 dc = $&b1 * $&vsup
-    alter Vr2 dc = $&b2 * $&vsup
-    alter Vr3 dc = $&b3 * $&vsup
-    alter Vr4 dc = $&b4 * $&vsup
+    alterparam bit0=$&b0
+    alterparam bit1=$&b1
+    alterparam bit2=$&b2
+    alterparam bit3=$&b3
+    alterparam bit4=$&b4
+    reset
 
     * run past the third fb edge
     * Every state is set by align, so the run starts from zero and skips the operating point.
@@ -89,11 +87,9 @@ foreach fmhz 1260 2000
     let count = 0
     if (t3 > t2) & (t2 > t1) & (t1 > talign) & (talign > 0)
       let latency = (t1 - talign) / per
-      let n1 = floor((t2 - t1) / per + 0.5)
-      let n2 = floor((t3 - t2) / per + 0.5)
-      let count = n1
-      if n2 <> n1
-        let count = n1 + n2 - $n
+      let count = floor((t2 - t1) / per + 0.5)
+      if count = $n
+        let count = floor((t3 - t2) / per + 0.5)
       end
     end
     echo n_{$n}_{$fmhz}mhz = $&count
@@ -102,16 +98,16 @@ foreach fmhz 1260 2000
   end
 end
 
-* supply current at 960 MHz, N = 48
+* measure the supply current at 960 MHz, N = 48
 echo "running N = 48 at 960 MHz for current"
 let per = 1e-6 / 960
-let high = per/2 - edge
-alter @Vosc[pulse] = [ 0 $&vsup 0 $&edge $&edge $&high $&per ]
-alter Vr0 dc = 0
-alter Vr1 dc = 0
-alter Vr2 dc = 0
-alter Vr3 dc = 0
-alter Vr4 dc = $&vsup
+alterparam period=$&per
+alterparam bit0=0
+alterparam bit1=0
+alterparam bit2=0
+alterparam bit3=0
+alterparam bit4=1
+reset
 let tstop = 4.2e-9 + 152 * per
 tran 20p $&tstop uic
 let t1 = 0
@@ -123,7 +119,7 @@ if t3 > t1
   meas tran iavg avg i(Vdiv) from=$&t1 to=$&t3
   let current_ua = -1e6 * iavg
 end
-let power_mw = current_ua * vsup * 1e-3
+let power_mw = current_ua * v(vdiv)[0] * 1e-3
 echo "supply_current_ua_960mhz = $&current_ua"
 echo "power_mw_960mhz = $&power_mw"
 .endc

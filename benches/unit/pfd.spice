@@ -6,9 +6,8 @@ PFD and charge pump at the typical corner
 .param skew=0
 .option method=gear reltol=1e-4
 
-* supplies, the VCO bias load has its own
+* supply
 Vdd vdd 0 {vdd}
-Vvco vdd_vco 0 {vdd}
 
 * reference and feedback, 50 ohm and 100 ps edges, fb delayed by skew
 Vref ref_src 0 PULSE(0 {vdd} 10n 100p 100p 24.9n 50n)
@@ -24,13 +23,14 @@ Xpfd ref fb hold upb dn vdd 0 pfd
 Xcp upb dn out ibias nbias vdd 0 chargepump
 
 * 20 uA bias
-Xrbias vdd ibias 0 rppd w=1u l=150u
+Xrbias vdd ibias 0 rppd w=1u l=148u
 
-* VCO bias load, four units of the nbias contract
-XMvco1 vdd_vco nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco2 vdd_vco nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco3 vdd_vco nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco4 vdd_vco nbias 0 0 sg13_lv_nmos w=2u l=1u
+* VCO bias load, four units of the nbias contract with their drains at 0.4 V
+Vvco vco_drain 0 0.4
+XMvco1 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
+XMvco2 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
+XMvco3 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
+XMvco4 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
 
 * loop filter stand-in, charge counted by the meter
 Vmeter out filter 0
@@ -40,17 +40,19 @@ Cfilter filter 0 14p
 .control
 set num_threads=1
 save vdd ref fb xpfd.ref_clk xpfd.fb_clk upb dn i(vmeter) i(vdd) i(vvco)
-let charges = vector(5)
+
+* figures stay at -999 when their measurement fails
+let charges = vector(5)*0 - 999
 let run = 0
-let hold_upb = 0
-let hold_dn = 0
-let upb_width = 0
-let dn_width = 0
-let skew_on = 0
-let skew_off = 0
-let input_skew = 0
-let power = 0
-let nbias_unit = 0
+let hold_upb = -999
+let hold_dn = -999
+let upb_width = -999
+let dn_width = -999
+let skew_on = -999
+let skew_off = -999
+let input_skew = -999
+let power = -999
+let nbias_unit = -999
 
 * run each skew, fb lagging ref is positive
 foreach s -200p -50p 0 50p 200p
@@ -60,13 +62,19 @@ foreach s -200p -50p 0 50p 200p
   tran 2p 190n 0 5p
   meas tran q integ i(vmeter) from=135n to=185n
   let const.charges[const.run] = q*1e15
+
+  * copy the counter, because if cannot read const.run
   let run = const.run
+
+  * hold during the first edges
   if run = 0
     meas tran hold_upb_min min v(upb) from=5n to=40n
     meas tran hold_dn_max max v(dn) from=5n to=40n
     let const.hold_upb = hold_upb_min
     let const.hold_dn = hold_dn_max
   end
+
+  * edges and power at zero skew
   if run = 2
     let half = v(vdd)[0]/2
     meas tran upb_fall when v(upb)=half fall=1 from=155n
@@ -87,6 +95,7 @@ foreach s -200p -50p 0 50p 200p
     let const.power = -supply*v(vdd)[0]*1e6
     let const.nbias_unit = -vco_load/4*1e6
   end
+
   let const.run = const.run + 1
 end
 

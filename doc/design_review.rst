@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. They worked concrete cases through it and recomputed its
+budgets with event-driven loop estimates, without circuit simulation. A second review of
+the same plan added cases C1 to C5. Each finding is listed with the test or run that
+covers it in this project. "Pending" means that the covering row exists but is not met
+yet, and the row stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The 10 mV start of the lock row drains from C1 through a standing phase error, and
+       its tail nears the 0.1 % band. With Kvco/f of 0.7 /V at slow_cold the lock time
+       jumps from 0.25 to 0.55 us, and near that jump the model agreement swings past 20 %.
+     - serious
+     - Kvco/f held to 0.45 to 0.55 /V at the lock point. Filter of 28 kOhm, 14 pF and
+       0.6 pF for a 1.7 MHz unity-gain frequency. Settling interpolated between window
+       stamps.
+     - ``lock.settle_us``, ``lock.model_error_pct`` (pending), calibration's
+       ``kvco_over_f_min`` and ``kvco_over_f_max``
+   * - R2
+     - The phase offset taken just after lock reads about -300 ps with a perfect pump,
+       because the loop is still draining the 10 mV start.
+     - serious
+     - The offset is the mean over the last four reference periods of a 2.2 us run.
+     - ``lock.static_phase_offset_ps``; the bench also prints ``offset_drift_ps``, the
+       change from the four periods before
+   * - R3
+     - Only ref passed an inverter pair in the PFD, so fb trailed ref at the pins by the
+       pair's delay.
+     - serious
+     - Identical input buffers with identical loads on ref and fb.
+     - ``lock.static_phase_offset_ps``; ``benches/unit/pfd.spice``
+   * - R4
+     - Releasing align at a reference edge restarts the divider one VCO edge plus its
+       latency later, so the first fb edge lands 0.3 to 2 ns late and the lock row is
+       timed from a skewed start.
+     - serious
+     - The lock bench finds the first fb edge in a short pre-run and places the first
+       reference edge on it.
+     - ``lock.settle_us``; the bench prints ``residual_skew_ps``
+   * - R5
+     - hold and align fell together after a reference edge and raced it through the
+       reference buffer.
+     - serious
+     - align falls just after a rising reference edge and hold on the following falling
+       edge. The acquire bench drives both from the kit's flip-flops clocked by the
+       buffered reference.
+     - ``acquire.frequency_error_pct``; the release check in ``rtl/band_select_tb.sv``;
+       acquire prints ``release_gap_ns``
+   * - R6
+     - A VCO that never starts counts 0, keeps every bit and releases the loop at code 15
+       with UP held on.
+     - serious
+     - 64 periods of wait after hold rises, a confirming count, three searches and then
+       ``error`` with ``done`` low. The divider is checked at code 15 with vctrl at vdd.
+     - ``rtl/band_select_tb.sv`` (fb stuck low); ``calibration.divider_errors``; the
+       measurement tests of a stopped divider
+   * - R7
+     - The hold divider gives vdd/2, not 0.6 V, so the code is searched 3.3 % off at the
+       supply corners.
+     - serious
+     - None possible without a reference. The hold level is stated in the datasheet and
+       the acquisition row starts literally from 0.6 V.
+     - ``calibration.model_acquisition_us`` (pending), ``calibration.coverage_margin_mv``
+   * - R8
+     - The CPU estimates did not add up, and lock and acquire repeated the whole
+       calibration sweep.
+     - serious
+     - lock and acquire simulate only the codes that the search tries. Run times are
+       measured and recorded in the README.
+     - The run-time table in the README
+   * - R9
+     - The first count started while C1 still charged through a 25 kOhm divider, 3.5 %
+       low.
+     - minor
+     - 64 periods of wait, and a hold divider of at most 10 kOhm Thevenin resistance.
+     - ``benches/unit/vco.spice`` prints the Thevenin resistance
+   * - R10
+     - The offset budget assumed 3 % mismatch on a 300 ps reset pulse while the plan
+       allowed 4 % on 450 ps.
+     - minor
+     - Reset pulse 250 to 350 ps, systematic mismatch budgeted at 2 %.
+     - ``benches/unit/pfd.spice`` (reset pulse), ``pump.mismatch_pct``
+   * - R11
+     - At the resistor crossings the loop-gain spread reaches 0.47 to 2.07 and the phase
+       margin 48 to 49 degrees.
+     - minor
+     - The crossings are run once outside CI and then mended or listed.
+     - ``calibration.model_phase_margin_deg`` (pending); the crossing run is not made
+       yet and is listed
