@@ -13,7 +13,7 @@ import spicerun  # noqa: E402
 import vcochar  # noqa: E402
 
 RANGES = {0: range(32, 48), 1: range(45, 64)}
-TUNING_POINTS = (0.4, 0.5, 0.7, 0.8)
+TUNING_POINTS = (0.4, 0.6, 0.8)
 WINDOW = (0.4, 0.8)
 DIVIDER_RATIOS = (32, 33, 34, 36, 40, 47, 63)
 WORKERS = 4
@@ -50,7 +50,7 @@ def pump_current(env):
     body = "\n".join([
         f"Vdd vdd 0 {env['vdd']}", "Xfeed ibias vdd 0 ibias_feed",
         "Xcp upb dn out ibias nbias vdd 0 chargepump", "Vout out 0 0.6",
-        "Vupb upb 0 0", "Vdn dn 0 0",
+        "Vupb upb 0 0", "Vdn dn 0 0", vcochar.bias_hint(),
     ])
     control = "\n".join([
         "op", "let iup = -i(vout)", "echo pump_up $&iup",
@@ -74,17 +74,17 @@ def divider_run(env, n):
     point = {"code": 15, "range": 1, "vctrl": env["vdd"]}
     prefix = f"divider_{n}"
     deck = os.path.join(env["dir"], prefix + ".spice")
-    spicerun.write_deck(deck, f"divider at top speed, N={n}", env, vcochar.circuit(env["vdd"], n - 32),
-                        vcochar.control([point], env["vdd"], prefix, run_ns=30.0 + 4.2 * n, saves="out fb"),
+    spicerun.write_deck(deck, f"divider at top speed, ratio {n}", env, vcochar.circuit(env["vdd"], n - 32),
+                        vcochar.control([point], env["vdd"], prefix, run_ns=10.0 + 3.3 * n, saves="out fb"),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-    spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600)
+    spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600, vcochar.NICENESS)
     data = pllmeasure.read_wrdata(os.path.join(env["dir"], prefix + "_0.data"))
     fin = pllmeasure.edges(data["time"], data["v(out)"], env["vdd"] / 2)
     fb = pllmeasure.edges(data["time"], data["v(fb)"], env["vdd"] / 2)
     fb = fb[fb > 10e-9]
     counts = pllmeasure.period_count(fin, fb) if fb.size >= 2 else []
     top = (fin.size - 1) / (fin[-1] - fin[0])
-    print(f"  N={n} at {top / 1e9:.2f} GHz: periods {counts}", flush=True)
+    print(f"  ratio {n} at {top / 1e9:.2f} GHz: periods {counts}", flush=True)
     return len(counts) >= 2 and all(count == n for count in counts)
 
 
@@ -120,6 +120,7 @@ def startup_check(env):
 
 def main():
     env = spicerun.corner()
+    vcochar.NICENESS = 10
     vdd = env["vdd"]
     print(f"calibration at {env['name']}", flush=True)
 
@@ -154,8 +155,9 @@ def main():
         volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
         margin = min(volts - WINDOW[0], WINDOW[1] - volts)
         margins.append(margin)
-        print(f"  range {high} N={n}: code {band}, locks at {volts:.3f} V, margin {margin * 1e3:.0f} mV")
-    kvco = [pllmeasure.log_frequency_ratio(t[0.7], t[0.5], 0.7, 0.5) for t in tuning.values()]
+        print(f"  range {high}, ratio {n}: code {band}, locks at {volts:.3f} V, margin {margin * 1e3:.0f} mV")
+    kvco = [pllmeasure.log_frequency_ratio(t[high], t[low], high, low) for t in tuning.values()
+            for low, high in zip(TUNING_POINTS[:-1], TUNING_POINTS[1:])]
 
     up, down = pump_current(env)
     divider_errors = divider_check(env)

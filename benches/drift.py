@@ -9,6 +9,7 @@ import bandsearch  # noqa: E402
 import calibration  # noqa: E402
 import pllmeasure  # noqa: E402
 import spicerun  # noqa: E402
+import vcochar  # noqa: E402
 
 EXTREMES = (-40.0, 105.0)
 EDGES = (0.4, 0.8)
@@ -26,6 +27,7 @@ def hold_table(env, temp):
 
 def main():
     env = spicerun.corner()
+    vcochar.NICENESS = 10
     print(f"drift at {env['name']}: search at one temperature extreme, lock at the other", flush=True)
     searched = {}
     for temp in EXTREMES:
@@ -54,7 +56,7 @@ def main():
             if worst is None or margin < worst[0]:
                 worst = (margin, high, n, band, volts)
         margin, high, n, band, volts = worst
-        print(f"  searched at {searched_at:+.0f} C, run at {run_at:+.0f} C: worst range {high} N={n} code {band} "
+        print(f"  searched at {searched_at:+.0f} C, run at {run_at:+.0f} C: worst range {high}, ratio {n}, code {band} "
               f"locks at {volts:.3f} V, margin {margin * 1e3:.0f} mV", flush=True)
     print(f"drift_coverage_margin_mv = {1e3 * min(margins):.1f}")
     return 0

@@ -34,7 +34,7 @@ def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE):
     ]
     lines += [f"Vb{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(4)]
     lines += [f"Vr{k} r{k} 0 {vdd * ((ratio >> k) & 1)}" for k in range(5)]
-    lines.append(RING_KICK.format(vdd=vdd))
+    lines += [RING_KICK.format(vdd=vdd), vcochar.bias_hint("xpll.xcp", "xpll.nbias")]
     return lines
 
 
@@ -173,7 +173,7 @@ def acquire(env):
 
 def main():
     env = spicerun.corner()
-    print(f"{sys.argv[1]} at {env['name']}: N = {RATIO_N}, range {HIGH_RANGE}", flush=True)
+    print(f"{sys.argv[1]} at {env['name']}: ratio {RATIO_N}, range {HIGH_RANGE}", flush=True)
     {"lock": lock, "acquire": acquire}[sys.argv[1]](env)
     return 0
 

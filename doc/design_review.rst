@@ -101,3 +101,62 @@ First review
      - The crossings are run once outside CI and then mended or listed.
      - ``calibration.model_phase_margin_deg`` (pending); the crossing run is not made
        yet and is listed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Frequency is taken from fb edges, so a divider that divides by 47 instead of 48
+       still reads 960 MHz once fb locks, and the closed loops only ever exercise the last
+       cell's swallow. A first cell that misses its swallow at the top speed passes every
+       frequency row.
+     - serious
+     - The calibration bench counts VCO periods between fb edges for N = 32, 33, 34, 36,
+       40, 47 and 63 with the VCO at its top speed (code 15, high range, vctrl at vdd),
+       which is above 1.2 times the top of the high range, at every corner.
+     - ``calibration.divider_errors`` (row ``division_ratio``)
+   * - C2
+     - The code searched at power-up is kept while the die warms from -40 to 105 C. A
+       ring that drifts 14 % at a fixed code moves the locked control voltage out of 0.4
+       to 0.8 V. Every row searches again at its own temperature and cannot see it.
+     - serious
+     - A bench searches at each temperature extreme and locks at the other, same process
+       and supply, for every ratio of both ranges. The VCO's temperature drift is the
+       cause and is not mended in this first cut.
+     - ``drift.drift_coverage_margin_mv`` (row ``drift_coverage``)
+   * - C3
+     - A VCO that starts late keeps a wrong MSB, and the confirming count of 56 to 72 then
+       accepts a band that needs the control voltage below 0.4 V.
+     - serious
+     - The confirming count accepts 60 to 67 only, which holds every correct search
+       (-4.4 % to +3.1 % with one count of quantisation) and rejects the late-start band,
+       so the search starts again.
+     - ``rtl/band_select_tb.sv``, case "late start N=38": the same code as a normal
+       search
+   * - C4
+     - The bias current comes through rppd from the supply, so Icp and the VCO's fixed
+       current move with supply and resistor corners, while the plan's budgets assumed a
+       fixed current.
+     - serious
+     - The feed is defined once (``benches/ibias_feed.spice``) and every bench uses it.
+       The spread it causes is measured, not budgeted away: Icp runs 28.5 to 52.9 uA over
+       the corners, and the VCO's frequency moves about -32 % and +34 % at a fixed code.
+     - ``calibration.icp_ua``; ``calibration.coverage_margin_mv`` at every corner
+   * - C5
+     - A four-stage pseudo-differential ring can latch in common mode, with pairs
+       alternately both low and both high, and only the keepers can break it. Runs from a
+       balanced operating point never show it.
+     - serious
+     - Keepers are 0.6 of the drivers. A test at 0.3 stays latched, so the run does
+       catch a weak keeper.
+     - ``calibration.startup_failures`` (row ``latched_start``) at codes 0 and 15 of
+       both ranges, every corner

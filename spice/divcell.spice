@@ -10,7 +10,7 @@ XMap alignb align vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * The flip-flops clock on rising ck, which is the falling fin edge. Holding ck
 * high during align turns stage 3 into a plain inverter of stage 2, so the
 * reset devices below set every state without a fight, with fin running or not.
-XMga ck fin vdd vdd sg13_lv_pmos w=1.6u l=0.13u         ; eight clock gates and wire, about 14 fF
+XMga ck fin vdd vdd sg13_lv_pmos w=1.6u l=0.13u         ; eight clock gates and wire, about 18 fF
 XMgb ck alignb vdd vdd sg13_lv_pmos w=0.4u l=0.13u      ; only holds ck high
 XMgc ck fin ga vss sg13_lv_nmos w=1.2u l=0.13u          ; falling ck only starts the precharge
 XMgd ga alignb vss vss sg13_lv_nmos w=1.2u l=0.13u

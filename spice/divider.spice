@@ -1,7 +1,5 @@
 * Programmable feedback divider
 
-.include divcell.spice
-
 .subckt divider fin ratio0 ratio1 ratio2 ratio3 ratio4 align fb vdd vss
 
 * retime align to a falling fin edge

@@ -42,7 +42,7 @@ def trial_codes_search(env, ratio_n, high, table=None):
         if need is None:
             (_, _, done, error, band), = results
             if not done or error:
-                raise spicerun.SimulationError(f"band search for N={ratio_n} did not release (error={error})")
+                raise spicerun.SimulationError(f"band search for ratio {ratio_n} did not release, error flag {error}")
             return band, table
         (frequency,) = vcochar.frequencies(env, [{"code": need[1], "range": need[0], "vctrl": None}],
                                            f"trial_{need[0]}_{need[1]}")

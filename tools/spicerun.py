@@ -57,13 +57,15 @@ def write_deck(path, title, env, body, control, includes=(), temp=None):
         handle.write("\n".join(lines))
 
 
-def run_ngspice(deck, log, timeout_s):
+def run_ngspice(deck, log, timeout_s, niceness=0):
     """Run one deck in batch mode in its folder; fail on any error it prints."""
     folder = os.path.dirname(os.path.abspath(deck))
     started = time.time()
+    command = ["ngspice", "-b", os.path.basename(deck)]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
     try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout_s)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{deck}: no result after {timeout_s} s") from exc
     output = result.stdout + result.stderr

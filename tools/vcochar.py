@@ -7,9 +7,21 @@ import numpy as np
 import pllmeasure
 import spicerun
 
+# Sweeps that run beside a closed loop set this, so that the loop keeps its core.
+NICENESS = 0
 RUN_NS = 36.0
 MEASURE_FROM_NS = 16.0
 RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
+
+
+def bias_hint(pump="xcp", nbias="nbias"):
+    """Starting values for the pump's bias nodes.
+
+    With the ring held by its start condition, the operating point at slow_cold ends in NaN unless the
+    bias nodes start near their values (slow_cold values, which serve every corner as a first guess).
+    """
+    return (f".nodeset v(ibias)=0.44 v({nbias})=0.41 v({pump}.pgate)=0.47 v({pump}.vcasc)=0.6 "
+            f"v({pump}.vcasc_mid)=0.13 v({pump}.ref_casc)=0.2")
 # common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers can break
 RING_LATCHED = (".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={vdd} v(xvco.b2)={vdd} v(xvco.a3)=0 v(xvco.b3)=0 "
                 "v(xvco.a4)={vdd} v(xvco.b4)={vdd} v(xvco.vr)={vdd}")
@@ -32,7 +44,7 @@ def circuit(vdd, ratio=16, start=RING_KICK):
         "Vhold hold 0 0",
         "Xvco vctrl band0 band1 band2 band3 range hold nbias out vdd 0 vco",
         "Xdiv out r0 r1 r2 r3 r4 align fb vdd 0 divider",
-        "Valign align 0 0",
+        f"Valign align 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)",
         "Xbuf out clk vdd 0 clkbuf",
         "Cclk clk 0 50f",
         "Cwout out 0 6f",
@@ -40,7 +52,7 @@ def circuit(vdd, ratio=16, start=RING_KICK):
         "Cpfd fb 0 3f",
     ]
     lines += [f"Vr{k} r{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
-    lines.append(start.format(vdd=vdd))
+    lines += [start.format(vdd=vdd), bias_hint()]
     return "\n".join(lines)
 
 
@@ -71,7 +83,7 @@ def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, 
     spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio, start),
                         control(points, env["vdd"], prefix, uic=uic),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-    spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s)
+    spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s, NICENESS)
     result = []
     for index, point in enumerate(points):
         data = pllmeasure.read_wrdata(os.path.join(work, f"{prefix}_{index}.data"))

@@ -1,5 +1,6 @@
 Divider unit bench
-.include /work/scratch/header_typical.spice
+.include build/unit/header_typical.spice
+.include spice/divcell.spice
 .include spice/divider.spice
 
 .param period=1n edge=40p bit0=0 bit1=0 bit2=0 bit3=0 bit4=0

@@ -1,5 +1,5 @@
 PFD and charge pump at the typical corner
-.include /work/scratch/header_typical.spice
+.include build/unit/header_typical.spice
 .include spice/pfd.spice
 .include spice/chargepump.spice
 

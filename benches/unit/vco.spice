@@ -1,5 +1,5 @@
 * VCO unit testbench
-.include /work/scratch/header_typical.spice
+.include build/unit/header_typical.spice
 .include spice/vco.spice
 
 .param vc=0.6 rg=0 code=0 hold=0 hi=0 rctl=1k itest=0
