@@ -130,8 +130,9 @@ Second review
        to 0.8 V. Every row searches again at its own temperature and cannot see it.
      - serious
      - A bench searches at each temperature extreme and locks at the other, same process
-       and supply, for every ratio of both ranges. The VCO's temperature drift is the
-       cause and is not mended in this first cut.
+       and supply, for every ratio of both ranges. At tt and 1.2 V the least margin is
+       76 mV (CI run, schematic), so the case holds there. It is not run at the slow and
+       fast process corners, where the search itself does not release yet.
      - ``drift.drift_coverage_margin_mv`` (row ``drift_coverage``)
    * - C3
      - A VCO that starts late keeps a wrong MSB, and the confirming count of 56 to 72 then
@@ -149,7 +150,9 @@ Second review
      - serious
      - The feed is defined once (``benches/ibias_feed.spice``) and every bench uses it.
        The spread it causes is measured, not budgeted away: Icp runs 28.5 to 52.9 uA over
-       the corners, and the VCO's frequency moves about -32 % and +34 % at a fixed code.
+       the corners (pump bench, schematic), and the VCO's frequency moves about -32 % and
+       +34 % at a fixed code (VCO block bench at those corners, schematic). The budgets
+       in the README say so. The acquisition budget waits for the model.
      - ``calibration.icp_ua``; ``calibration.coverage_margin_mv`` at every corner
    * - C5
      - A four-stage pseudo-differential ring can latch in common mode, with pairs

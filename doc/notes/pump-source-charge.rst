@@ -15,4 +15,5 @@ drained.
 Fix: each side got a park path. When the side is off, two switches and two small
 inverters tie the mirror's source to the cascode bias and hold the mirror device off, so
 the node never floats. The pump's own decoupling on ibias, the PMOS gate, the cascode
-bias and nbias holds the gates during the pulse.
+bias and nbias holds the gates during the pulse. The same lock run at typical with the
+mended pump read 0.59 ps (``signoff sim`` of the lock bench, schematic).

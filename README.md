@@ -23,7 +23,33 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one clean-clone run of `.ci/run` (`signoff run signoff/merpace.toml`) on the sources of this landing, on 2026-12-23, except where a row names another run. Every figure is from the schematic with estimated wire loads: nothing is drawn or extracted yet, and the real-number model is not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | typical | slow_cold | fast_hot | From | Status |
+|---|---|---|---|---|---|---|
+| loop_typical: frequency error after acquisition, N = 48 | at most 0.1 % | 0.0002 % | | | schematic | met |
+| loop_corners: the same at every corner | at most 0.1 % | 0.0002 % | not measured | no release | schematic | not met |
+| acquisition: settling from 0.6 V with the searched code | at most 1.5 us | | | | model | not built |
+| lock: settling from 10 mV above lock | at most 0.6 us | 0.594 us | not measured | no release | schematic, not extracted | not met |
+| static_phase_offset | at most 40 ps | 0.36 ps | not measured | no release | schematic, not extracted | not met |
+| coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 97.3 mV | not measured | 22 ratios do not release | schematic | not met |
+| pump_mismatch: worst of 20 samples | at most 8 % | 2.98 % | 5.23 % | 3.75 % | schematic, not extracted | met on the schematic |
+| phase_margin | at least 50 deg | | | | model | not built |
+| power in lock at 960 MHz | at most 1.6 mW | 0.887 mW | | | schematic | met |
+| model_agreement | at most 20 % | | | | model | not built |
+| jitter (stretch): period jitter, .noise estimate | at most 0.5 ps | 1.31 ps | 1.13 ps | 1.46 ps | schematic, estimate | not met, gates nothing |
+| logic_search, logic_bench, logic_reset | 0 failures | | | | RTL | not built |
+| logic_setup_slack, logic_hold_slack, logic_violations | | | | | flow | not built |
+| division_ratio: N = 32, 33, 34, 36, 40, 47, 63 at the VCO's top speed (own row) | 0 errors | 0 at 1.75 GHz | not measured | 0 at 2.29 GHz | schematic | not met |
+| band_search_release: the search releases every ratio (own row) | 0 failures | 0 | not measured | 22 | schematic | not met |
+| latched_start: start from the ring's common-mode latch (own row) | 0 failures | 0 | not measured | 0 | schematic | not met |
+| drift_coverage: searched at one temperature extreme, locked at the other, tt and 1.2 V (own row) | at least 0 mV | 76.3 mV | | | schematic | met |
+
+"No release" means that the band search ends in `error` at that corner, because the VCO runs too fast at every code for the low ratios of each range, N = 48 among them. "Not measured" means that the operating point of the VCO runs at slow_cold ends in NaN (`doc/notes/bench-slow-cold-operating-point.rst`). The pump figures come from the pump bench's 20 samples at each corner in the same run. At typical the band search returns code 1 of the high range for N = 48, the loop locks at vctrl = 0.578 V with Kvco/f = 0.41 /V, and the supply power of 0.887 mW includes the 20 uA bias feed and the 50 fF clock load.
+
+![Acquisition at typical](doc/acquire_typical.png)
+
+The plot shows the acquire bench at typical from the release of the loop (`signoff sim signoff/merpace.toml acquire --corner typical`, schematic): output frequency over four-period windows above and vctrl below. The spikes on vctrl are the pump's reset pulses on the 0.4 pF of C2.
 
 ## Sign-off
 
@@ -53,10 +79,33 @@ Two commands do all the work on a fresh machine with the tools of this workplace
 
 Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N over the time of four reference periods, stamped at the end of the window. The settling time is the instant, interpolated between two stamps, after which every window stays within 0.1 %. These measurements live in `tools/pllmeasure.py` with their tests in `tests/`. The 20 uA bias enters through one rppd resistor from the corner's supply (`benches/ibias_feed.spice`) in every bench.
 
-RUNTIME_TABLE
+## Run time
+
+Measured in the same clean-clone run on 8 cores, with every bench and corner running at once (signoff runs them in parallel). The sweeps of calibration and drift run their ngspice processes at a lower priority so that the closed loops keep their cores.
+
+| Bench, one corner | Wall time | Of which |
+|---|---|---|
+| pump, 20 samples | under 1 min | |
+| calibration | 49 min | 32 hold runs, about 50 tuning runs, 7 divider runs and 4 start-up runs, 4 at a time; about 189 CPU minutes |
+| lock | 48 min | closed loop of 2.2 us: 41 min |
+| acquire | 55 min | closed loop of 2.3 us: 53 min |
+| drift (typical only) | 45 min | about 180 CPU minutes |
+| jitter | about 1 min | |
+| whole `.ci/run` | 56 min | |
+
+At slow_cold and fast_hot, lock, acquire and the slow_cold calibration stop early, so a run in which every corner completes will take longer. The bench time-outs (`minutes`) are set to about twice these figures, within CI's 120 minutes.
 
 ## Budgets that the first cut contradicts
 
-BUDGET_NOTES
+The first cut was built to the plan's budgets, and its block benches show where they do not hold. These are recorded here rather than bent into the circuits.
+
+- **VCO drift at a fixed code.** The plan allows ±14 % over corners and temperature. At range 1, code 4 and 0.6 V the VCO block bench reads -32 % at slow_cold and +34 % at fast_hot (schematic, `benches/unit/vco.spice` run with those corners' models). About ±20 % comes from the ring itself and most of the rest from the bias current, which follows the supply through its rppd feed. Neither range covers its ratios at those corners, so the band search does not release there and every row at those corners is open. The threshold-tracking V-to-I that the plan asks for is not in this cut.
+- **Bank ratio and range step.** The ring runs at about I^0.65, not in proportion to its current, so I0 is 9.6·Iu instead of 16·Iu and the range pin steps the current by 1.6 instead of 1.37 (see `doc/notes/vco-bank-ratio.rst`).
+- **Icp is not fixed.** With the bias fed through rppd, Icp is 28.5 µA at slow_cold, 39.9 µA at typical and 52.9 µA at fast_hot (pump bench, schematic, nominal sample). The plan assumed that Icp moves only by mirror accuracy.
+- **nbias.** The pump's nbias sits about 25 mV above the VCO block bench's own diode, because the PMOS leg that feeds it runs at a larger drain voltage. The VCO therefore runs about 15 % faster in the core than on its block bench, and Kvco/f at the lock point is 0.41 /V instead of 0.5 /V.
+- **PFD reset pulse.** It is 328 ps at typical but 498 ps at slow_cold and 244 ps at fast_hot (PFD block bench, schematic), against 250 to 350 ps.
+- **Pump mismatch.** The worst of 20 samples is 2.98 % at typical, 5.23 % at slow_cold and 3.75 % at fast_hot (pump bench, schematic). The row's limit of 8 % is met, the plan's 4 % budget is not at slow_cold.
+- **Slow_cold operating point.** With the ring's start condition held, the operating point of about half of the VCO runs at slow_cold ends in NaN at the pump's bias. Those runs fail, and with them every slow_cold figure. Raising ngspice's iteration limits (itl1 and itl6 of 400) converged the one failing run that was tried; it is not applied in this landing.
+- **Run time.** A 36 ns VCO run with its divider takes about 30 s, and a 2.2 µs closed loop about 45 minutes, against the plan's 3 to 15 s and 15 to 60 minutes. The divider is two thirds of the cost of a VCO run.
 
 Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
