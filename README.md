@@ -81,7 +81,7 @@ Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N ov
 
 ## Run time
 
-Measured in the same clean-clone run on 8 cores, with every bench and corner running at once (signoff runs them in parallel). The sweeps of calibration and drift run their ngspice processes at a lower priority so that the closed loops keep their cores.
+Measured in the first clean-clone run on 8 cores, with every bench and corner running at once (signoff runs them in parallel). The sweeps of calibration and drift run their ngspice processes at a lower priority so that the closed loops keep their cores.
 
 | Bench, one corner | Wall time | Of which |
 |---|---|---|
@@ -91,7 +91,7 @@ Measured in the same clean-clone run on 8 cores, with every bench and corner run
 | acquire | 55 min | closed loop of 2.3 us: 53 min |
 | drift (typical only) | 45 min | about 180 CPU minutes |
 | jitter | about 1 min | |
-| whole `.ci/run` | 56 min | |
+| whole `.ci/run` | 45 min | a first run that shared the machine with other simulations took 56 min |
 
 At slow_cold and fast_hot, lock, acquire and the slow_cold calibration stop early, so a run in which every corner completes will take longer. The bench time-outs (`minutes`) are set to about twice these figures, within CI's 120 minutes.
 
