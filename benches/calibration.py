@@ -74,7 +74,7 @@ def divider_run(env, n):
     point = {"code": 15, "range": 1, "vctrl": env["vdd"]}
     prefix = f"divider_{n}"
     deck = os.path.join(env["dir"], prefix + ".spice")
-    spicerun.write_deck(deck, f"divider at top speed, ratio {n}", env, vcochar.circuit(env["vdd"], n - 32),
+    spicerun.write_deck(deck, f"divider at top speed, ratio {n}", env, vcochar.circuit(env["vdd"], n - 32, divider=True),
                         vcochar.control([point], env["vdd"], prefix, run_ns=10.0 + 3.3 * n, saves="out fb"),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600, vcochar.NICENESS)

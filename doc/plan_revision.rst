@@ -60,11 +60,11 @@ Targets for the VCO on its real load (first divider cell and output buffer):
    * - Quantity
      - Target
    * - Fixed-code spread at the hold voltage over typical, slow_cold, fast_hot and -40 to 105 C
-     - within about ±18 % of typical (aim ±12 %)
+     - within about ±10 % of typical
    * - Bottom step (code 0 to 1)
-     - at most 7 %
+     - at most 6 % wherever a ratio is reached
    * - Kvco/f at the lock point of every corner
-     - 0.40 to 0.55 /V, near 0.45 /V
+     - 0.45 to 0.55 /V, near 0.5 /V
    * - Each range at every corner
      - reaches its ratios (640 to 940 MHz low, 900 to 1260 MHz high) with the locked
        vctrl inside 0.4 to 0.8 V and 30 mV of margin
@@ -72,34 +72,38 @@ Targets for the VCO on its real load (first divider cell and output buffer):
      - from zero current with the supply ramped in 100 ns, Iref within 5 % of its final
        value in at most 1 us at every corner (own row, ``reference_startup``)
 
-Coverage budget, for every ratio and corner: half the step at the chosen code, plus one
-count of quantisation (1.6 %), plus 3 % of drift after the search, plus the hold's offset
-from 0.6 V times Kvco/f, must fit in Kvco/f times the room from the hold to 0.4 V or to
-0.8 V, less 30 mV. With the hold at 0.6 V and Kvco/f of 0.45 /V the room is 170 mV, or
-7.6 % each way, so the step must stay below about 6 % wherever a ratio is reached, and the
-hold must track the V-to-I closely. With f ~ I^0.65 and a fixed-code spread of ±12 %, a
-linear bank that spans each range needs a bottom step near 7 %; at ±18 % it needs about 9 %.
-Where the step is too large for the budget, Kvco/f is raised toward 0.55 /V before the
-spread target is eased, and the ring is moved closer to f ~ I.
+Coverage budget, for every ratio and corner: half the step at the chosen code, plus the
+final comparison's quantisation (0.8 %), plus 3 % of drift after the search, plus the
+hold's offset from 0.6 V times Kvco/f, must fit in Kvco/f times the room from 0.6 V to
+0.4 V or to 0.8 V, less 30 mV. At Kvco/f of 0.5 /V the room is 8.5 % each way, and a 6 %
+step, 0.8 %, 3 % and 25 mV of hold offset (1.25 %) take 8.05 %. With f ~ I^0.65 a linear
+bank with a 6 % bottom step spans 1.76 times, so the fixed-code spread must stay within
+about ±10 %; a ring closer to f ~ I spans 1.9 times and allows about ±13 %.
 
 Hold
 ----
 
-The hold divider is replaced by a replica of the V-to-I, fed by a mirror of Iref: a
-diode-connected copy of the tuning NMOS with the same rppd source resistor. Its gate
-voltage is the vctrl at which the tuning current equals the replica's share of Iref, about
-0.6 V at typical, and it tracks the V-to-I's threshold over the corners instead of the
-supply. It drives vctrl through a switch pair with a Thevenin resistance of at most
-10 kOhm, and draws nothing and leaks at most a few nA into vctrl while hold is low.
+The hold level must sit at 0.6 V within ±25 mV at typical, slow_cold and fast_hot, because
+the acquisition row starts at 0.6 V and the coverage budget has no room for a hold that
+wanders. A plain supply divider moves ±60 mV and a threshold-referenced level moves the
+other way at those corners (high at ss and -40 C, low at ff and 105 C), so the hold is a
+switched rppd divider that weights vdd against a threshold-referenced node of the VCO's
+reference. Its Thevenin resistance is at most 10 kOhm, it draws nothing and leaks at most a
+few nA into vctrl while hold is low, and its level at the crossings is recorded.
+
+With C1 at 36 pF the hold needs about 6 time constants of (10 kOhm + R)·C1 from a cold
+start, so the logic waits 256 reference periods (12.8 us) after hold rises.
 
 Search
 ------
 
-The keep decision is centred on the target: a trial bit is kept while the count over 64
-reference periods is below 64. After the fourth bit the logic also counts at the code one
-above the result (if there is one) and keeps whichever count lies nearer 64. The confirming
-count (60 to 67 at the final code) and the restart and error rules are unchanged. The
-chosen code then lies within half a step plus one count (1.6 %) of the target.
+A trial bit is kept while the count over 64 reference periods is below 64, so the four bits
+end at the highest code that runs below the target. The logic then counts at that code and
+at the code one above it (when there is one) over 128 reference periods each, and keeps the
+code whose count lies nearer 128, the lower one on a tie. The confirming count at the final
+code is then taken over 64 periods and must lie between 57 and 71, symmetric about 64 and
+wider than half the largest step plus two counts. The restart and error rules are
+unchanged. The chosen code lies within half a step plus 0.8 % of the target at the hold.
 
 Loop filter
 -----------
@@ -107,8 +111,8 @@ Loop filter
 The lock tail from the 10 mV start is about 10 mV / (Icp·R·(R·C1)·fref) in relative
 frequency, and acquisition from a start ΔV away takes about R·C1·ln(ΔV / (0.1 %·Icp·R·R·C1·fref)).
 The filter is sized at slow_cold (Icp 28.5 uA, rsil wcs at -40 C about 0.9 of nominal)
-for a tail of at most 0.06 %, with R·C1 short enough for acquisition from about 70 mV at
-slow_cold:
+for a tail near 0.06 %, and checked at fast_hot (Icp 52.9 uA) for phase margin with the
+20 MHz sampling delay:
 
 .. list-table::
    :header-rows: 1
@@ -116,14 +120,13 @@ slow_cold:
    * - Element
      - Value
    * - R (rsil)
-     - 36 kOhm
+     - 30 kOhm
    * - C1 (cap_cmim)
-     - 26 pF
-   * - C2 (cap_cmim, with about 0.2 pF of pump, VCO and wire)
-     - 0.6 pF in all
+     - 36 pF
+   * - C2 (cap_cmim, plus about 0.2 pF of pump, VCO and wire)
+     - 0.25 pF
 
-Linear estimate with Kvco/f of 0.45 /V at every corner (no sampling delay in the phase
-margin; the sampling delay of a 20 MHz PFD costs another 10 to 25 degrees):
+Linear estimate at Kvco/f of 0.45 /V (phase margin with a half-period sampling delay):
 
 .. list-table::
    :header-rows: 1
@@ -133,25 +136,29 @@ margin; the sampling delay of a 20 MHz PFD costs another 10 to 25 degrees):
      - Lock tail
      - Unity gain
      - Phase margin
-     - Acquisition from 50 / 70 / 100 mV
+     - Acquisition from 60 / 80 / 100 mV
    * - typical
-     - 0.94 us
-     - 0.037 %
-     - 1.96 MHz
-     - 70 deg
-     - 0.58 / 0.89 / 1.23 us
+     - 1.08 us
+     - 0.039 %
+     - 1.68 MHz
+     - 62 deg
+     - 0.91 / 1.22 / 1.46 us
    * - slow_cold
-     - 0.93 us
-     - 0.058 %
-     - 1.29 MHz
-     - 73 deg
-     - 0.99 / 1.30 / 1.64 us
-   * - fast_hot
-     - 0.90 us
-     - 0.027 %
-     - 2.70 MHz
+     - 1.02 us
+     - 0.064 %
+     - 1.10 MHz
      - 67 deg
-     - 0.28 / 0.58 / 0.90 us
+     - 1.37 / 1.66 / 1.89 us
+   * - fast_hot
+     - 1.10 us
+     - 0.027 %
+     - 2.35 MHz
+     - 54 deg
+     - 0.53 / 0.84 / 1.09 us
+
+Acquisition at slow_cold therefore needs a start within about 65 mV of the locked
+control voltage. With Kvco/f of 0.5 /V that is 3.3 % of frequency, which the hold
+accuracy, the step and the 128-period comparison must share.
 
 Benches and CI time
 -------------------
@@ -159,15 +166,13 @@ Benches and CI time
 - The VCO tuning runs are loaded by the first divider cell and the output buffer, their
   real load. The division_ratio row alone runs the whole divider.
 - lock runs 0.8 us of closed loop from the 10 mV start for ``settle_us``. In parallel, a
-  second run starts at the locked vctrl found to 0.1 mV from the VCO's tuning on the
-  core's own load, with the first reference edge on the first fb edge. Because R·C1 is
-  about 0.9 us, a residual error δ on C1 leaves a standing phase error of about
-  δ/(Icp·R)·Tref (40 ps per mV) that decays only slowly, so after 0.3 us the bench
-  corrects C1 and C2 by the current measured into C1 (C1·dV/dt, δ = R·C1·dV/dt) and runs
-  0.3 us more. ``static_phase_offset_ps``, ``power_mw`` and ``vctrl_ripple_mv`` come from
-  the last four reference periods of that run, and ``offset_drift_ps`` from the change
-  over its last eight.
-- acquire runs 1.6 us from the release.
+  second run starts at the locked vctrl found to 0.2 mV from the VCO's tuning on the
+  whole divider, with the first reference edge on the first fb edge, and runs 0.6 us.
+  ``static_phase_offset_ps``, ``power_mw`` and ``vctrl_ripple_mv`` come from its last four
+  reference periods and ``offset_drift_ps`` from the change over its last eight. A residual
+  error δ on C1 leaves a standing phase error of about δ/(Icp·R)·Tref (40 ps per mV) that
+  decays with R·C1, so the drift figure shows whether the start was close enough.
+- acquire runs 1.7 us from the release, and its hold starts at the hold circuit's own level.
 - The VCO's reference gets a start-up deck at every corner.
 - Every bench runs at every corner. The whole ``.ci/run`` must fit 60 minutes on 8 cores,
   aiming at 30.

@@ -1,4 +1,4 @@
-"""VCO tuning runs on transistors: the VCO with its divider, buffer and bias, at chosen codes and voltages."""
+"""VCO tuning runs on transistors: the VCO with its divider load, buffer and bias, at chosen codes and voltages."""
 
 import os
 
@@ -27,8 +27,19 @@ RING_LATCHED = (".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={vdd} v(xvco.b2)={vdd}
                 "v(xvco.a4)={vdd} v(xvco.b4)={vdd} v(xvco.vr)={vdd}")
 
 
-def circuit(vdd, ratio=16, start=RING_KICK):
-    """The VCO loaded as in the core: divider, output buffer into 50 fF, pump bias for nbias."""
+# first divider cell, its align retiming inverter and the output buffer: the VCO's own load in the core
+FIRST_CELL = [
+    "Xc0 out 0 0 aligns f1 mod0 vdd 0 divcell",
+    "XMin finb out 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+    "XMip finb out vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
+    "Cwf1 f1 0 8f",
+    "Cwfinb finb 0 2f",
+    "Cwmod0 mod0 0 5f",
+]
+
+
+def circuit(vdd, ratio=16, start=RING_KICK, divider=False):
+    """The VCO loaded as in the core, by the whole divider or by its first cell, and the buffer into 50 fF."""
     bits = [(ratio >> k) & 1 for k in range(5)]
     lines = [
         f"Vdd vdd 0 {vdd}",
@@ -43,15 +54,18 @@ def circuit(vdd, ratio=16, start=RING_KICK):
         "Vrange range 0 0",
         "Vhold hold 0 0",
         "Xvco vctrl band0 band1 band2 band3 range hold nbias out vdd 0 vco",
-        "Xdiv out r0 r1 r2 r3 r4 align fb vdd 0 divider",
-        f"Valign align 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)",
         "Xbuf out clk vdd 0 clkbuf",
         "Cclk clk 0 50f",
         "Cwout out 0 6f",
-        "Cwfb fb 0 10f",
-        "Cpfd fb 0 3f",
     ]
-    lines += [f"Vr{k} r{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
+    if divider:
+        lines += ["Xdiv out r0 r1 r2 r3 r4 align fb vdd 0 divider",
+                  f"Valign align 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)",
+                  "Cwfb fb 0 10f",
+                  "Cpfd fb 0 3f"]
+        lines += [f"Vr{k} r{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
+    else:
+        lines += FIRST_CELL + [f"Valign aligns 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)"]
     lines += [start.format(vdd=vdd), bias_hint()]
     return "\n".join(lines)
 
@@ -76,11 +90,11 @@ def control(points, vdd, prefix, run_ns=RUN_NS, saves="out", uic=False):
     return "\n".join(lines)
 
 
-def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, uic=False):
+def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, uic=False, divider=False):
     """Frequency of `out` in Hz at each point, from its edges after start-up."""
     work = env["dir"]
     deck = os.path.join(work, f"{prefix}.spice")
-    spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio, start),
+    spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio, start, divider),
                         control(points, env["vdd"], prefix, uic=uic),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s, NICENESS)
@@ -95,15 +109,17 @@ def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, 
     return result
 
 
-def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.55, 0.65)):
-    """Control voltage at which the VCO runs at target_hz, by secant steps on log frequency."""
+def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.55, 0.65), divider=True):
+    """Control voltage at which the VCO on the whole divider runs at target_hz, by secant steps on log frequency."""
     low_v, high_v = first
-    low_f, high_f = frequencies(env, [{"code": code, "range": high, "vctrl": v} for v in first], prefix + "_0")
+    low_f, high_f = frequencies(env, [{"code": code, "range": high, "vctrl": v} for v in first], prefix + "_0",
+                                divider=divider)
     for step in range(1, 8):
         slope = np.log(high_f / low_f) / (high_v - low_v)
         guess = high_v + np.log(target_hz / high_f) / slope
         guess = float(np.clip(guess, 0.2, env["vdd"]))
-        (guess_f,) = frequencies(env, [{"code": code, "range": high, "vctrl": guess}], f"{prefix}_{step}")
+        (guess_f,) = frequencies(env, [{"code": code, "range": high, "vctrl": guess}], f"{prefix}_{step}",
+                                 divider=divider)
         if abs(guess - high_v) < tolerance_v:
             return guess, guess_f, slope
         low_v, low_f, high_v, high_f = high_v, high_f, guess, guess_f
