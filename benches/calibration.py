@@ -50,7 +50,7 @@ def pump_current(env):
     body = "\n".join([
         f"Vdd vdd 0 {env['vdd']}", "Xfeed ibias vdd 0 ibias_feed",
         "Xcp upb dn out ibias nbias vdd 0 chargepump", "Vout out 0 0.6",
-        "Vupb upb 0 0", "Vdn dn 0 0", vcochar.bias_hint(),
+        "Vupb upb 0 0", "Vdn dn 0 0",
     ])
     control = "\n".join([
         "op", "let iup = -i(vout)", "echo pump_up $&iup",

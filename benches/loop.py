@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,7 +15,10 @@ import vcochar  # noqa: E402
 RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
-RUN_US = 2.2
+LOCK_US = 0.8
+LOCKED_US = 0.6
+ACQUIRE_US = 1.7
+PRERUN_NS = 80
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
 RING_KICK = ".ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={vdd}"
 SAVED = "ref fb vctrl"
@@ -34,7 +38,7 @@ def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE):
     ]
     lines += [f"Vb{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(4)]
     lines += [f"Vr{k} r{k} 0 {vdd * ((ratio >> k) & 1)}" for k in range(5)]
-    lines += [RING_KICK.format(vdd=vdd), vcochar.bias_hint("xpll.xcp", "xpll.nbias")]
+    lines.append(RING_KICK.format(vdd=vdd))
     return lines
 
 
@@ -80,47 +84,66 @@ def plot(data, fb_edges, path, release_s, title):
     figure.savefig(path, dpi=90)
 
 
+def closed_loop(env, name, code, vstart, run_s, current=False):
+    """The core from vstart on C1 and C2, with the first reference edge on the first divided edge."""
+    vdd, work = env["vdd"], env["dir"]
+    align_fall = 3e-9
+    start = [f".ic v(vctrl)={vstart:.5f} v(xpll.xlf.nz)={vstart:.5f}", PFD_RESET_STATE.format(vdd=vdd),
+             "Vhold hold 0 0", f"Valign align 0 pwl(0 {vdd} {align_fall:.4e} {vdd} {align_fall + 100e-12:.4e} 0)"]
+    includes = ("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice")
+
+    # find the first divided edge after align falls, reference held low
+    deck = os.path.join(work, f"{name}_prerun.spice")
+    body = core(vdd, code) + start + ["Vref refsrc 0 0"]
+    spicerun.write_deck(deck, f"{name} pre-run", env, "\n".join(body),
+                        transient(PRERUN_NS * 1e-9, "fb", f"{name}_prerun.data"), includes=includes)
+    spicerun.run_ngspice(deck, os.path.join(work, f"{name}_prerun.log"), 1800)
+    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}_prerun.data"))
+    first_fb = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
+    if first_fb.size == 0:
+        raise pllmeasure.MeasurementError(f"{name} pre-run gave no divided edge")
+    print(f"  {name}: first divided edge {first_fb[0] * 1e9:.3f} ns", flush=True)
+
+    # closed loop from the aligned start
+    deck = os.path.join(work, f"{name}.spice")
+    body = core(vdd, code) + start + [reference(vdd, first_fb[0])]
+    spicerun.write_deck(deck, name, env, "\n".join(body), transient(run_s, SAVED, f"{name}.data", current),
+                        includes=includes)
+    spicerun.run_ngspice(deck, os.path.join(work, f"{name}.log"), 3 * 3600)
+    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}.data"))
+    ref_edges = pllmeasure.edges(data["time"], data["v(ref)"], vdd / 2)
+    fb_edges = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
+    return data, ref_edges, fb_edges
+
+
 def lock(env):
     vdd, work = env["vdd"], env["dir"]
     code, table = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
-    vlock, flock, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
-    print(f"  locked vctrl {vlock:.4f} V ({flock / 1e6:.2f} MHz), Kvco/f {slope:.3f} /V", flush=True)
-    vstart = vlock + 0.010
-    align_fall = 3e-9
-    start = [f".ic v(vctrl)={vstart:.5f} v(xpll.xlf.nz)={vstart:.5f}", PFD_RESET_STATE.format(vdd=vdd),
-             "Vhold hold 0 0", f"Valign align 0 pwl(0 {vdd} {align_fall:.4e} {vdd} {align_fall + 100e-12:.4e} 0)"]
+    vlock, flock, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune", tolerance_v=0.2e-3)
+    print(f"  locked vctrl {vlock:.4f} V ({flock / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
 
-    # find the first divided edge after align falls, reference held low
-    deck = os.path.join(work, "prerun.spice")
-    body = core(vdd, code) + start + ["Vref refsrc 0 0"]
-    spicerun.write_deck(deck, "lock pre-run", env, "\n".join(body), transient(120e-9, "fb", "prerun.data"),
-                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice"))
-    spicerun.run_ngspice(deck, os.path.join(work, "prerun.log"), 1800)
-    data = pllmeasure.read_wrdata(os.path.join(work, "prerun.data"))
-    first_fb = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
-    if first_fb.size == 0:
-        raise pllmeasure.MeasurementError("pre-run gave no divided edge")
-    print(f"  first divided edge {first_fb[0] * 1e9:.3f} ns", flush=True)
+    # settling from 10 mV above lock, and the locked state, side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(closed_loop, env, "lock", code, vlock + 0.010, LOCK_US * 1e-6)
+        locked = pool.submit(closed_loop, env, "locked", code, vlock, LOCKED_US * 1e-6, True)
+        data, ref_edges, fb_edges = settling.result()
+        held, held_ref, held_fb = locked.result()
 
-    # closed loop from the aligned start
-    deck = os.path.join(work, "lock.spice")
-    body = core(vdd, code) + start + [reference(vdd, first_fb[0])]
-    spicerun.write_deck(deck, "lock", env, "\n".join(body), transient(RUN_US * 1e-6, SAVED, "lock.data", True),
-                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice"))
-    spicerun.run_ngspice(deck, os.path.join(work, "lock.log"), 3 * 3600)
-    data = pllmeasure.read_wrdata(os.path.join(work, "lock.data"))
     end = data["time"][-1]
-    ref_edges = pllmeasure.edges(data["time"], data["v(ref)"], vdd / 2)
-    fb_edges = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
     skew = fb_edges[0] - ref_edges[0]
     settle = pllmeasure.settle_time(fb_edges, RATIO_N, end, start_time=ref_edges[0])
-    offset = pllmeasure.static_phase_offset(ref_edges, fb_edges, end)
-    earlier = pllmeasure.static_phase_offset(ref_edges[:-4], fb_edges[fb_edges < ref_edges[-5] + 25e-9],
-                                             ref_edges[-5] + 25e-9)
-    window = 4 / pllmeasure.REFERENCE_HZ
-    power = mean_power(data, vdd, end - window, end)
     plot(data, fb_edges, os.path.join(work, "lock.png"), ref_edges[0], f"lock, {env['name']}")
+
+    # offset, ripple and power over the last four reference periods of the locked run
+    end = held["time"][-1]
+    window = 4 / pllmeasure.REFERENCE_HZ
+    offset = pllmeasure.static_phase_offset(held_ref, held_fb, end)
+    earlier_end = held_ref[-5] + 0.5 * window / 4
+    earlier = pllmeasure.static_phase_offset(held_ref[held_ref < earlier_end], held_fb[held_fb < earlier_end],
+                                             earlier_end)
+    ripple = pllmeasure.peak_to_peak(held["time"], held["v(vctrl)"], end - window, end)
+    power = mean_power(held, vdd, end - window, end)
     print(f"residual_skew_ps = {skew * 1e12:.2f}")
     print(f"locked_vctrl_v = {vlock:.4f}")
     print(f"searched_code = {code}")
@@ -128,6 +151,7 @@ def lock(env):
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"static_phase_offset_ps = {abs(offset) * 1e12:.2f}")
     print(f"offset_drift_ps = {abs(offset - earlier) * 1e12:.2f}")
+    print(f"vctrl_ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
 
 
@@ -135,13 +159,15 @@ def acquire(env):
     vdd, work = env["vdd"], env["dir"]
     code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
+    level = vcochar.hold_level(env)
+    print(f"  hold level {level:.4f} V", flush=True)
 
     # kit flip-flops clocked by the buffered reference release align on a rising edge and hold on the next falling one
     first_ref = 10e-9
     release_request = first_ref + 2 * 50e-9 + 12.5e-9
     body = core(vdd, code) + [
         reference(vdd, first_ref),
-        f".ic v(xpll.xlf.nz)={vdd / 2:.4f} v(vctrl)={vdd / 2:.4f}",
+        f".ic v(xpll.xlf.nz)={level:.4f} v(vctrl)={level:.4f}",
         "Xrefbuf1 refb1 ref vdd 0 sg13g2_inv_1",
         "Xrefbuf2 refb2 refb1 vdd 0 sg13g2_inv_1",
         "Xrefinv refn refb2 vdd 0 sg13g2_inv_1",
@@ -152,7 +178,7 @@ def acquire(env):
     ]
     deck = os.path.join(work, "acquire.spice")
     spicerun.write_deck(deck, "acquire", env, "\n".join(body),
-                        transient(RUN_US * 1e-6 + 150e-9, SAVED + " align hold", "acquire.data"),
+                        transient(ACQUIRE_US * 1e-6 + 150e-9, SAVED + " align hold", "acquire.data"),
                         includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice", KIT_CELLS))
     spicerun.run_ngspice(deck, os.path.join(work, "acquire.log"), 3 * 3600)
     data = pllmeasure.read_wrdata(os.path.join(work, "acquire.data"))
@@ -166,6 +192,7 @@ def acquire(env):
     settle = pllmeasure.settle_time(fb_edges, RATIO_N, end, start_time=align_fall[0])
     plot(data, fb_edges, os.path.join(work, "acquire.png"), align_fall[0], f"acquisition, {env['name']}")
     print(f"searched_code = {code}")
+    print(f"hold_level_v = {level:.4f}")
     print(f"release_gap_ns = {(hold_fall[0] - align_fall[0]) * 1e9:.2f}")
     print(f"frequency_error_pct = {error:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")

@@ -85,7 +85,7 @@ module search_tb;
                     rst_n = 1'b1;
                     fork
                         wait (done || error || missing);
-                        #80000;
+                        #250000;
                     join_any
                     disable fork;
                     if (missing) $finish;

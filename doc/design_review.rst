@@ -163,3 +163,129 @@ Second review
        catch a weak keeper.
      - ``calibration.startup_failures`` (row ``latched_start``) at codes 0 and 15 of
        both ranges, every corner
+
+Review of the landed core
+-------------------------
+
+The first landing was reviewed at typical from a clean-clone CI run and its lock and
+acquire waveforms. These are its findings and where each is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - At a fixed code the VCO moves -32 % at slow_cold and +34 % at fast_hot, so one
+       4-bit bank cannot reach every ratio of a range at every corner, and 22 ratios do
+       not release at fast_hot.
+     - serious
+     - The bank's fixed current comes from a threshold-referenced source inside the VCO
+       instead of the supply-fed bias, and the pump's nbias leg is removed. Targets in
+       the plan revision: spread within about ±10 %, step at most 6 %, Kvco/f 0.45 to
+       0.55 /V at lock.
+     - ``calibration.search_failures``, ``calibration.coverage_margin_mv`` and
+       ``drift.drift_coverage_margin_mv`` at every corner
+   * - L2
+     - The operating point of the VCO runs at slow_cold ends in NaN at the pump's bias,
+       so no slow_cold figure exists.
+     - serious
+     - See ``doc/notes/bench-slow-cold-operating-point.rst`` for the cause and fix.
+     - every bench at slow_cold
+   * - L3
+     - In lock the DN current flows 0.35 ns before the UP current, so vctrl swings 72 mV
+       peak to peak every reference period while the static phase offset reads 0.4 ps.
+     - serious
+     - UP and DN current pulses made to coincide inside the reset pulse.
+     - ``lock.vctrl_ripple_mv`` (row ``vctrl_ripple``, at most 10 mV) at every corner
+   * - L4
+     - The lock row reads 0.594 us against 0.6 us at typical, and the 10 mV tail, which
+       grows as 1/(Icp·R²·C1), would be about 1.7 times larger at slow_cold.
+     - serious
+     - Filter of 30 kOhm, 36 pF and 0.25 pF for a tail near 0.06 % at slow_cold.
+     - ``lock.settle_us`` at every corner; the crossings run
+   * - L5
+     - With two corners stopping early CI took 83 minutes and 535 CPU minutes, and
+       three full corners would not fit its 120 minutes.
+     - serious
+     - The VCO tuning runs are loaded by the first divider cell and the buffer, the lock
+       row runs 0.8 us, the offset, power and ripple come from a separate 0.6 us run from
+       the locked state, and acquire runs 1.7 us.
+     - the CI run time recorded in the README
+   * - L6
+     - The pump's nbias sits 25 mV above the VCO block bench's own diode, so the core runs
+       15 % faster than the block bench; the jitter bench copies one ring stage's sizes;
+       the block benches write their own model lines; the search repeats its reset values
+       in its restart branch; ``make sim`` takes over an hour.
+     - minor
+     - nbias is removed with L1. The restart is now a registered request that resets the
+       sequencer, so the reset values are written once.
+     - ``rtl/band_select_tb.sv``; the other items as listed in ``signoff/pending``
+
+Review of the plan revision
+---------------------------
+
+The plan revision for the VCO bias, the hold, the search and the filter was reviewed
+before any of it was simulated, by a reviewer who had only the specification, the
+architecture and the revision. The reviewer worked by arithmetic and short linear loop
+estimates. The findings changed the revision as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - A hold taken from a replica of the V-to-I follows the threshold: about 0.70 V at
+       slow_cold and 0.50 V at fast_hot. The room to 0.8 V falls to 3.2 % of frequency,
+       and the acquisition row, which starts at 0.6 V, begins 0.1 V further away. A
+       same-resistor replica also has a Thevenin resistance above 28 kOhm.
+     - serious
+     - The hold is 0.6 V within ±25 mV at the three corners, from a switched divider
+       that weights vdd against a threshold-referenced node (they move in opposite
+       directions there), with at most 10 kOhm. The wait after hold rises grows to 256
+       reference periods for the larger C1.
+     - ``calibration.coverage_margin_mv``; the hold level printed by ``acquire``
+   * - V2
+     - Half a 7 % step, one count of 64 (1.6 %) and 3 % of drift take 8.1 % against
+       7.6 % of room at 0.45 /V, and the worst start error of 113 mV gives 1.67 us of
+       acquisition at slow_cold.
+     - serious
+     - The final choice compares the two codes around the target over 128 reference
+       periods (0.8 %), the step target is 6 % and Kvco/f 0.5 /V.
+     - ``calibration.coverage_margin_mv``; ``calibration.model_acquisition_us``
+       (pending, model)
+   * - V3
+     - The nearest-of-two choice can leave the code 5 % off, a count of 67 or 68, which
+       the confirming window of 60 to 67 rejects every time, so the search ends in error.
+     - serious
+     - The confirming window is 60 to 68, symmetric about 64. A window as wide as 57 to 71
+       was tried and accepts the late-start code at +10.5 %, so it was not taken.
+     - ``rtl/band_select_tb.sv``: "code 0 fast" (+5.9 %, released), "too fast" (+16 %,
+       error), "late start" (restarts to the right code)
+   * - V4
+     - With 36 kOhm and 26 pF the phase margin with the 20 MHz sampling delay is 42
+       degrees at fast_hot, and the rsil bcs crossing at -40 C has a tail of 0.11 %.
+     - serious
+     - Filter of 30 kOhm, 36 pF and 0.25 pF: 54 degrees at fast_hot with the delay at
+       0.45 /V, tail 0.064 % at slow_cold. The crossing is run outside CI.
+     - ``calibration.model_phase_margin_deg`` (pending, model); ``lock.settle_us``; the
+       crossings run
+   * - V5
+     - Correcting C1 in the middle of the offset run cannot be done without losing the
+       loop's state, and 0.1 mV of start accuracy is below what the tuning runs resolve.
+       Nine closed loops on eight cores put the wall time near 75 minutes at load.
+     - serious
+     - The locked run starts from the tuning estimate to 0.2 mV without a correction,
+       and prints ``offset_drift_ps`` so that a start too far off shows. The run time is
+       measured in the CI run.
+     - ``lock.static_phase_offset_ps`` with ``lock.offset_drift_ps``; the README's run
+       time table

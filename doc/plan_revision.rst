@@ -101,8 +101,9 @@ A trial bit is kept while the count over 64 reference periods is below 64, so th
 end at the highest code that runs below the target. The logic then counts at that code and
 at the code one above it (when there is one) over 128 reference periods each, and keeps the
 code whose count lies nearer 128, the lower one on a tie. The confirming count at the final
-code is then taken over 64 periods and must lie between 57 and 71, symmetric about 64 and
-wider than half the largest step plus two counts. The restart and error rules are
+code is then taken over 64 periods and must lie between 60 and 68, symmetric about 64 and
+wider than half the largest step plus two counts, yet narrow enough to reject the code that
+a late-starting VCO leaves (+10 % and more). The restart and error rules are
 unchanged. The chosen code lies within half a step plus 0.8 % of the target at the hold.
 
 Loop filter

@@ -13,65 +13,74 @@ module band_select (
     output logic       error
 );
 
-    localparam int WAIT_PERIODS   = 64;
-    localparam int SETTLE_PERIODS = 4;
-    localparam int WINDOW_PERIODS = 64;
-    localparam int READ_PERIODS   = 4;
-    localparam int ALIGN_PERIODS  = 2;
-    localparam int KEEP_BELOW     = 66;
-    localparam int CONFIRM_LOW    = 60;
-    localparam int CONFIRM_HIGH   = 67;
-    localparam int MAX_SEARCHES   = 3;
+    localparam int WAIT_PERIODS    = 256;
+    localparam int SETTLE_PERIODS  = 4;
+    localparam int WINDOW_PERIODS  = 64;
+    localparam int COMPARE_PERIODS = 128;
+    localparam int READ_PERIODS    = 4;
+    localparam int ALIGN_PERIODS   = 2;
+    localparam int KEEP_BELOW      = 64;
+    localparam int CONFIRM_LOW     = 60;
+    localparam int CONFIRM_HIGH    = 68;
+    localparam int MAX_SEARCHES    = 3;
 
     typedef enum logic [2:0] {
         WAIT, SETTLE, COUNT, READ, ALIGN, LOCKED, FAILED
     } state_t;
 
+    // trial bits, then the two codes around the target, then the confirming count
+    typedef enum logic [1:0] {
+        TRIAL, LOWER, UPPER, CONFIRM
+    } step_t;
+
     state_t     state;
-    logic [6:0] timer;
+    step_t      step;
+    logic [7:0] timer;
     logic [1:0] bit_index;
-    logic       confirming;
     logic [1:0] searches;
-    logic [3:0] kept;
     logic [4:0] ratio_q;
     logic       range_q;
+    logic       restart;
+    logic       search_rst_n;
     logic       window;
     logic       count_clear;
     logic       hold_request;
     logic [7:0] count;
-    logic       config_changed;
+    logic [7:0] lower_count;
+    logic [7:0] window_last;
 
-    assign config_changed = (ratio != ratio_q) || (range != range_q);
+    assign window_last = (step == LOWER || step == UPPER) ? 8'(COMPARE_PERIODS - 1) : 8'(WINDOW_PERIODS - 1);
 
-    // search sequencer
+    function automatic logic [7:0] distance(input logic [7:0] value);
+        return (value >= 8'(COMPARE_PERIODS)) ? value - 8'(COMPARE_PERIODS) : 8'(COMPARE_PERIODS) - value;
+    endfunction
+
+    // restart the search on a new ratio or range
+    // The request is registered, so the sequencer's reset below comes glitch-free from a flip-flop.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
+            ratio_q <= '0;
+            range_q <= 1'b0;
+            restart <= 1'b0;
+        end else begin
+            ratio_q <= ratio;
+            range_q <= range;
+            restart <= (ratio != ratio_q) || (range != range_q);
+        end
+    end
+
+    assign search_rst_n = rst_n && !restart;
+
+    // search sequencer
+    always_ff @(posedge clk_ref or negedge search_rst_n) begin
+        if (!search_rst_n) begin
             state        <= WAIT;
+            step         <= TRIAL;
             timer        <= '0;
             bit_index    <= 2'd3;
-            confirming   <= 1'b0;
             searches     <= '0;
-            kept         <= '0;
             band         <= '0;
-            ratio_q      <= '0;
-            range_q      <= 1'b0;
-            window       <= 1'b0;
-            count_clear  <= 1'b1;
-            align        <= 1'b0;
-            hold_request <= 1'b1;
-            done         <= 1'b0;
-            error        <= 1'b0;
-        end else if (config_changed) begin
-            // restart the whole search on a new ratio or range
-            state        <= WAIT;
-            timer        <= '0;
-            bit_index    <= 2'd3;
-            confirming   <= 1'b0;
-            searches     <= '0;
-            kept         <= '0;
-            band         <= '0;
-            ratio_q      <= ratio;
-            range_q      <= range;
+            lower_count  <= '0;
             window       <= 1'b0;
             count_clear  <= 1'b1;
             align        <= 1'b0;
@@ -79,11 +88,11 @@ module band_select (
             done         <= 1'b0;
             error        <= 1'b0;
         end else begin
-            timer <= timer + 7'd1;
+            timer <= timer + 8'd1;
             case (state)
                 // let C1 charge and the VCO start
                 WAIT: begin
-                    if (timer == 7'(WAIT_PERIODS - 1)) begin
+                    if (timer == 8'(WAIT_PERIODS - 1)) begin
                         timer <= '0;
                         band  <= 4'b1000;
                         state <= SETTLE;
@@ -93,7 +102,7 @@ module band_select (
                 // settle on the trial code, counter cleared
                 SETTLE: begin
                     count_clear <= 1'b1;
-                    if (timer == 7'(SETTLE_PERIODS - 1)) begin
+                    if (timer == 8'(SETTLE_PERIODS - 1)) begin
                         timer       <= '0;
                         count_clear <= 1'b0;
                         window      <= 1'b1;
@@ -103,7 +112,7 @@ module band_select (
 
                 // count divided edges
                 COUNT: begin
-                    if (timer == 7'(WINDOW_PERIODS - 1)) begin
+                    if (timer == window_last) begin
                         timer  <= '0;
                         window <= 1'b0;
                         state  <= READ;
@@ -112,42 +121,59 @@ module band_select (
 
                 // read the count once it is static
                 READ: begin
-                    if (timer == 7'(READ_PERIODS - 1)) begin
+                    if (timer == 8'(READ_PERIODS - 1)) begin
                         timer <= '0;
-                        if (confirming) begin
-                            if (count >= 8'(CONFIRM_LOW) && count <= 8'(CONFIRM_HIGH)) begin
-                                align <= 1'b1;
-                                state <= ALIGN;
-                            end else if (searches == 2'(MAX_SEARCHES - 1)) begin
-                                error <= 1'b1;
-                                state <= FAILED;
-                            end else begin
-                                searches   <= searches + 2'd1;
-                                confirming <= 1'b0;
-                                bit_index  <= 2'd3;
-                                kept       <= '0;
-                                band       <= 4'b1000;
-                                state      <= SETTLE;
+                        state <= SETTLE;
+                        case (step)
+                            TRIAL: begin
+                                logic [3:0] decided;
+                                decided = (count < 8'(KEEP_BELOW)) ? band : (band & ~(4'b0001 << bit_index));
+                                if (bit_index == 2'd0) begin
+                                    band <= decided;
+                                    step <= LOWER;
+                                end else begin
+                                    band      <= decided | (4'b0001 << (bit_index - 2'd1));
+                                    bit_index <= bit_index - 2'd1;
+                                end
                             end
-                        end else begin
-                            logic [3:0] decided;
-                            decided = (count < 8'(KEEP_BELOW)) ? band : (band & ~(4'b0001 << bit_index));
-                            kept <= decided;
-                            if (bit_index == 2'd0) begin
-                                band       <= decided;
-                                confirming <= 1'b1;
-                            end else begin
-                                band      <= decided | (4'b0001 << (bit_index - 2'd1));
-                                bit_index <= bit_index - 2'd1;
+
+                            LOWER: begin
+                                lower_count <= count;
+                                if (band == 4'hf) begin
+                                    step <= CONFIRM;
+                                end else begin
+                                    band <= band + 4'd1;
+                                    step <= UPPER;
+                                end
                             end
-                            state <= SETTLE;
-                        end
+
+                            // keep the upper code only if it is strictly nearer the target
+                            UPPER: begin
+                                if (distance(count) >= distance(lower_count)) band <= band - 4'd1;
+                                step <= CONFIRM;
+                            end
+
+                            CONFIRM: begin
+                                if (count >= 8'(CONFIRM_LOW) && count <= 8'(CONFIRM_HIGH)) begin
+                                    align <= 1'b1;
+                                    state <= ALIGN;
+                                end else if (searches == 2'(MAX_SEARCHES - 1)) begin
+                                    error <= 1'b1;
+                                    state <= FAILED;
+                                end else begin
+                                    searches  <= searches + 2'd1;
+                                    step      <= TRIAL;
+                                    bit_index <= 2'd3;
+                                    band      <= 4'b1000;
+                                end
+                            end
+                        endcase
                     end
                 end
 
                 // reset the divider, then release the loop
                 ALIGN: begin
-                    if (timer == 7'(ALIGN_PERIODS - 1)) begin
+                    if (timer == 8'(ALIGN_PERIODS - 1)) begin
                         align        <= 1'b0;
                         hold_request <= 1'b0;
                         state        <= LOCKED;
@@ -169,8 +195,8 @@ module band_select (
     end
 
     // hold changes on the falling edge, half a period after align
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) hold <= 1'b1;
+    always_ff @(negedge clk_ref or negedge search_rst_n) begin
+        if (!search_rst_n) hold <= 1'b1;
         else        hold <= hold_request;
     end
 

@@ -55,6 +55,7 @@ module band_select_tb;
     end
 
     // run one search from reset
+    // expected -1 means the search must end in error with hold still high
     task automatic search(input string name, input real table_scale, input logic high_range,
                           input integer n, input real late_ns, input integer expected);
         scale    = table_scale;
@@ -67,10 +68,17 @@ module band_select_tb;
         rst_n    = 1'b1;
         fork
             wait (done || error);
-            #60000;
+            #200000;
         join_any
         disable fork;
-        if (!done || error || band != 4'(expected) || hold) begin
+        if (expected < 0) begin
+            if (done || !error || !hold) begin
+                failures++;
+                $display("FAIL %s: done=%b error=%b hold=%b, expected an error", name, done, error, hold);
+            end else begin
+                $display("pass %s: error at %0t", name, $time);
+            end
+        end else if (!done || error || band != 4'(expected) || hold) begin
             failures++;
             $display("FAIL %s: done=%b error=%b hold=%b band=%0d, expected %0d", name, done, error, hold, band, expected);
         end else begin
@@ -88,7 +96,10 @@ module band_select_tb;
         search("slow high N=58",    0.88, 1'b1, 58,   0.0, 11);
         search("fast low N=32",     1.12, 1'b0, 32,   0.0,  0);
         search("fast high N=60",    1.12, 1'b1, 60,   0.0,  6);
-        search("late start N=38",   1.00, 1'b0, 38, 3800.0, 6);
+        search("late start N=38",   1.00, 1'b0, 38, 13500.0, 6);
+        search("top code N=47",     0.85, 1'b0, 47,   0.0, 15);
+        search("code 0 fast N=32",  1.21, 1'b0, 32,   0.0,  0);
+        search("too fast N=32",     1.30, 1'b0, 32,   0.0, -1);
 
         // fb stuck low never releases the loop
         rst_n = 1'b0;
@@ -97,7 +108,7 @@ module band_select_tb;
         range = 1'b1;
         #100;
         rst_n = 1'b1;
-        #100000;
+        #200000;
         if (done || !hold || !error) begin
             failures++;
             $display("FAIL fb stuck low: done=%b hold=%b error=%b", done, hold, error);
@@ -105,12 +116,12 @@ module band_select_tb;
             $display("pass fb stuck low: hold stays high, error raised");
         end
 
-        if (releases != 8) begin
+        if (releases != 10) begin
             failures++;
-            $display("FAIL %0d releases seen, expected 8", releases);
+            $display("FAIL %0d releases seen, expected 10", releases);
         end
 
-        $display("%0d passed, %0d failed", 10 - failures, failures);
+        $display("%0d passed, %0d failed", 13 - failures, failures);
         $finish;
     end
 

@@ -33,7 +33,7 @@ XMnbias4 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
 * cascode bias, about 0.2 V across the DN mirror
 * It is fed from vdd by its own resistor, because a feed from the PMOS mirror would let the
 * reference leg and its cascode settle with no current at power-up.
-Xrcasc vdd vcasc vss rppd w=0.5u l=110u   ; about 10 uA at 1.2 V
+Xrcasc vdd vcasc vss rppd w=0.5u l=110u sw_et=1   ; about 10 uA at 1.2 V
 XMvcasc1 vcasc vcasc vcasc_mid vss sg13_lv_nmos w=2u l=1u   ; cascode current density
 XMvcasc2 vcasc_mid vcasc vss vss sg13_lv_nmos w=1.5u l=3u   ; sets the mirror drain voltage
 

@@ -21,13 +21,13 @@ XMhp1 hp holdb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XMhp2 htop holdb hp vdd sg13_lv_pmos w=1.5u l=0.13u
 XMhn1 hn hold vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMhn2 hbot hold hn vss sg13_lv_nmos w=0.6u l=0.13u
-XRh1 htop vctrl vss rppd w=1u l=44u         ; 11.4 kohm, Thevenin 7.2 kohm with the switches
-XRh2 vctrl hbot vss rppd w=1u l=44u
+XRh1 htop vctrl vss rppd w=1u l=44u sw_et=1         ; 11.4 kohm, Thevenin 7.2 kohm with the switches
+XRh2 vctrl hbot vss rppd w=1u l=44u sw_et=1
 
 * tuning current
 XMfix pd nbias vss vss sg13_lv_nmos w=6.8u l=1u     ; 3.4 times the pump bias diode, 16 uA fixed part
 XMtune pd vctrl tune vss sg13_lv_nmos w=2u l=1u     ; narrow, so the slope rises with vctrl and Kvco/f stays flat
-XRtune tune vss vss rppd w=1u l=125u                ; 32 kohm, about 19 uA/V at 0.6 V
+XRtune tune vss vss rppd w=1u l=125u sw_et=1                ; 32 kohm, about 19 uA/V at 0.6 V
 
 * reference diode, range drops six of sixteen units
 * A current gain of 1.6 gives the 1.37 frequency step of the range pin.

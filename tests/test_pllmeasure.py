@@ -168,3 +168,19 @@ def test_kvco_ratio():
     assert m.log_frequency_ratio(1000e6 * np.exp(0.1), 1000e6, 0.7, 0.5) == pytest.approx(0.5)
     with pytest.raises(m.MeasurementError):
         m.log_frequency_ratio(1.0, 0.0, 0.7, 0.5)
+
+
+def test_peak_to_peak_of_a_known_ripple():
+    time = np.linspace(0.0, 200e-9, 4001)
+    value = 0.6 + 0.004 * np.sin(2 * np.pi * 20e6 * time) + np.where(time < 100e-9, 0.05, 0.0)
+    assert m.peak_to_peak(time, value, 120e-9, 200e-9) == pytest.approx(0.008, rel=1e-3)
+    assert m.peak_to_peak(time, value, 0.0, 200e-9) == pytest.approx(0.058, rel=1e-2)
+
+
+def test_peak_to_peak_outside_the_waveform_fails():
+    time = np.linspace(0.0, 100e-9, 1001)
+    value = np.zeros_like(time)
+    with pytest.raises(m.MeasurementError):
+        m.peak_to_peak(time, value, 50e-9, 150e-9)
+    with pytest.raises(m.MeasurementError):
+        m.peak_to_peak(time[:5], value[:5], 0.0, 1e-9)

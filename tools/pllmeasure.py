@@ -114,6 +114,20 @@ def static_phase_offset(ref_edges, fb_edges, end_time, periods=WINDOW_PERIODS, r
     return float(np.mean(skews))
 
 
+def peak_to_peak(time, value, start, stop):
+    """Peak-to-peak of value between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or stop <= start:
+        raise MeasurementError("time and value must be equal arrays and the span positive")
+    if time.size == 0 or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the waveform does not cover {start:.4e} to {stop:.4e} s")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise MeasurementError("too few samples for a peak-to-peak value")
+    return float(np.max(value[inside]) - np.min(value[inside]))
+
+
 def pump_mismatch_pct(up_current, down_current):
     """Worst abs(Iup - Idn) over their mean, in percent, over matching sweep points."""
     up = np.abs(np.asarray(up_current, dtype=float))

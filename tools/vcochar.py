@@ -13,15 +13,6 @@ RUN_NS = 36.0
 MEASURE_FROM_NS = 16.0
 RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
-
-def bias_hint(pump="xcp", nbias="nbias"):
-    """Starting values for the pump's bias nodes.
-
-    With the ring held by its start condition, the operating point at slow_cold ends in NaN unless the
-    bias nodes start near their values (slow_cold values, which serve every corner as a first guess).
-    """
-    return (f".nodeset v(ibias)=0.44 v({nbias})=0.41 v({pump}.pgate)=0.47 v({pump}.vcasc)=0.6 "
-            f"v({pump}.vcasc_mid)=0.13 v({pump}.ref_casc)=0.2")
 # common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers can break
 RING_LATCHED = (".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={vdd} v(xvco.b2)={vdd} v(xvco.a3)=0 v(xvco.b3)=0 "
                 "v(xvco.a4)={vdd} v(xvco.b4)={vdd} v(xvco.vr)={vdd}")
@@ -66,7 +57,7 @@ def circuit(vdd, ratio=16, start=RING_KICK, divider=False):
         lines += [f"Vr{k} r{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
     else:
         lines += FIRST_CELL + [f"Valign aligns 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)"]
-    lines += [start.format(vdd=vdd), bias_hint()]
+    lines.append(start.format(vdd=vdd))
     return "\n".join(lines)
 
 
@@ -107,6 +98,22 @@ def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, 
             raise pllmeasure.MeasurementError(f"{prefix} point {point}: VCO gave {rising.size} edges")
         result.append((rising.size - 1) / (rising[-1] - rising[0]))
     return result
+
+
+def hold_level(env):
+    """Control voltage that the hold circuit sets, with the VCO on its own load and vctrl otherwise open."""
+    work = env["dir"]
+    deck = os.path.join(work, "hold_level.spice")
+    control = "\n".join([f"alter vhold dc={env['vdd']}", "alter rctl resistance=1e12", "tran 10p 2n 0 10p",
+                         "let level = v(vctrl)[length(v(vctrl)) - 1]", "echo hold_level $&level"])
+    spicerun.write_deck(deck, "hold level", env, circuit(env["vdd"]), control,
+                        includes=("spice/divider.spice", "benches/ibias_feed.spice"))
+    output = spicerun.run_ngspice(deck, os.path.join(work, "hold_level.log"), 600, NICENESS)
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "hold_level":
+            return float(fields[1])
+    raise spicerun.SimulationError("hold level not printed")
 
 
 def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.55, 0.65), divider=True):

@@ -23,7 +23,7 @@ Xpfd ref fb hold upb dn vdd 0 pfd
 Xcp upb dn out ibias nbias vdd 0 chargepump
 
 * 20 uA bias
-Xrbias vdd ibias 0 rppd w=1u l=148u
+Xrbias vdd ibias 0 rppd w=1u l=148u sw_et=1
 
 * VCO bias load, four units of the nbias contract with their drains at 0.4 V
 Vvco vco_drain 0 0.4

@@ -3,18 +3,19 @@ Bench: operating point ends in NaN at slow_cold
 
 At slow_cold, the operating point of many VCO runs (hold high, ring start condition set
 with ``.ic``) failed with "trouble with node ibias", and every node of the pump's bias
-read NaN. Gmin and source stepping failed as well. The runs that failed changed with the
-band code, so about half of the calibration points and the trial codes of lock and
-acquire were lost, and with them every figure at slow_cold.
+read NaN. Gmin and source stepping failed as well. Which runs failed changed with the band
+code and with the ``.nodeset`` given to the pump's bias nodes: an operating-point scan of
+all 32 codes at slow_cold failed 16 of them with the ``.nodeset``, 4 without it, and 2 with
+``itl1=400 itl6=400``.
 
-A ``.nodeset`` on the six bias nodes of the pump converged the first point but not the
-others. A larger gmin did not help either.
+Cause: every kit resistor (rppd, rsil) is an r3_cmc element with a thermal node ``dt``.
+With the kit's default ``sw_et=0`` that node has no defined conductance, and at ss and
+-40 C Newton's iteration runs it into NaN, which then spreads through the bias. The same
+scan with ideal resistors in place of the rppd, or with ``.option rshunt=1e10``, converged
+at every code.
 
-Cause: not found yet. The failures follow the operating point's iteration, not the
-circuit's behaviour, since the same circuit without the ring's start condition, or with
-more iterations, converges.
-
-Fix, tried on one failing run only: ``itl1=400 itl6=400`` in the simulator options (more
-Newton iterations and more source-stepping steps) converged it, and so did a 10 GOhm
-shunt on every node. The iteration limits change no element of the circuit and are the
-fix to apply; they are not in this landing, so the slow_cold rows stay open.
+Fix: every rppd and rsil instance carries ``sw_et=1``, which turns on the kit's own
+self-heating network and gives ``dt`` its thermal resistance to ambient. The largest
+resistor power in the macro is a few tens of uW, so the resistors' values do not change
+measurably. With it the scan converges at all 32 codes with or without the ``.nodeset``,
+and the ``.nodeset`` was removed from the benches.
