@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/merpace.toml
 BUILD   := build
 
-.PHONY: all rtl check test-measure test-logic signoff sim unit clean
+.PHONY: all rtl check test-measure test-logic signoff sim unit crossings clean
 
 all: rtl
 
@@ -37,13 +37,17 @@ signoff: rtl
 
 # the loop locking at the typical corner, with a plot
 sim: rtl
-	signoff sim $(CONFIG) acquire --corner typical
-	cp $(BUILD)/signoff/merpace.sim.acquire/spec/acquire/typical/acquire.png $(BUILD)/acquire_typical.png
-	@echo "plot: $(BUILD)/acquire_typical.png"
+	signoff sim $(CONFIG) lock --corner typical
+	cp $(BUILD)/signoff/merpace.sim.lock/spec/lock/typical/lock.png $(BUILD)/lock_typical.png
+	@echo "plot: $(BUILD)/lock_typical.png"
 
 # block benches at the typical corner, outside CI
 unit:
-	$(PYTHON) tools/unit.py
+	for bench in pfd divider vco; do signoff sim benches/blocks.toml $$bench --corner typical || exit 1; done
+
+# each block's shortest bench at the crossings, outside CI
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,5 @@
 Divider unit bench
-.include build/unit/header_typical.spice
-.include spice/divcell.spice
-.include spice/divider.spice
+.include $ROOT/spice/divider.spice
 
 .param period=1n edge=40p bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
