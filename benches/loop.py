@@ -16,7 +16,8 @@ RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_US = 0.8
-LOCKED_US = 0.6
+LOCKED_US = 0.5
+FIND_US = 0.3
 ACQUIRE_US = 1.7
 PRERUN_NS = 80
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
@@ -120,8 +121,14 @@ def lock(env):
     vdd, work = env["vdd"], env["dir"]
     code, table = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
-    vlock, flock, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune", tolerance_v=0.2e-3)
-    print(f"  locked vctrl {vlock:.4f} V ({flock / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
+    vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
+    print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
+
+    # find the loop's own locked vctrl, which the pump's pulses move off the VCO's static tuning
+    found, found_ref, _ = closed_loop(env, "find", code, vtuned, FIND_US * 1e-6)
+    last = (found["time"] >= found_ref[-3]) & (found["time"] < found_ref[-1])
+    vlock = float(np.mean(found["v(vctrl)"][last]))
+    print(f"  locked vctrl {vlock:.4f} V in the closed loop", flush=True)
 
     # settling from 10 mV above lock, and the locked state, side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -145,6 +152,7 @@ def lock(env):
     ripple = pllmeasure.peak_to_peak(held["time"], held["v(vctrl)"], end - window, end)
     power = mean_power(held, vdd, end - window, end)
     print(f"residual_skew_ps = {skew * 1e12:.2f}")
+    print(f"tuned_vctrl_v = {vtuned:.4f}")
     print(f"locked_vctrl_v = {vlock:.4f}")
     print(f"searched_code = {code}")
     print(f"kvco_over_f = {slope:.4f}")
