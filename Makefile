@@ -45,5 +45,12 @@ sim: rtl
 unit:
 	$(PYTHON) tools/unit.py
 
+# drawn cells, from their KLayout scripts
+.PHONY: layout
+layout: $(BUILD)/gds/pfd.gds
+
+$(BUILD)/gds/pfd.gds: layout/pfd.py
+	$(PYTHON_EXE) layout/pfd.py $@
+
 clean:
 	rm -rf $(BUILD)

@@ -101,40 +101,4 @@ XMupb_p upb up_o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMdn_tg_n dn_o2 vdd dn vss sg13_lv_nmos w=2u l=0.3u
 XMdn_tg_p dn_o2 vss dn vdd sg13_lv_pmos w=4u l=0.3u
 
-* wire loads
-Cwref_b ref_b vss 2f
-Cwref_clk ref_clk vss 2f
-Cwfb_b fb_b vss 2f
-Cwfb_clk fb_clk vss 2f
-Cwup_arm up_arm vss 2f
-Cwup_arm_b up_arm_b vss 2f
-Cwup_set_b up_set_b vss 2f
-Cwup_q up_q vss 2f
-Cwup_q_b up_q_b vss 2f
-Cwdn_arm dn_arm vss 2f
-Cwdn_arm_b dn_arm_b vss 2f
-Cwdn_set_b dn_set_b vss 2f
-Cwdn_q dn_q vss 2f
-Cwdn_q_b dn_q_b vss 2f
-Cwboth_b both_b vss 2f
-Cwreset reset vss 2f
-Cwreset_b reset_b vss 4f
-Cwup_o1 up_o1 vss 2f
-Cwup_o2 up_o2 vss 2f
-Cwdn_o1 dn_o1 vss 2f
-Cwdn_o2 dn_o2 vss 2f
-Cwua_x ua_x vss 2f
-Cwub_x ub_x vss 2f
-Cwus_x us_x vss 2f
-Cwus_y us_y vss 2f
-Cwuq_x uq_x vss 2f
-Cwuqb_x uqb_x vss 2f
-Cwda_x da_x vss 2f
-Cwdb_x db_x vss 2f
-Cwds_x ds_x vss 2f
-Cwds_y ds_y vss 2f
-Cwdq_x dq_x vss 2f
-Cwdqb_x dqb_x vss 2f
-Cwand_x and_x vss 2f
-Cwrb_x rb_x vss 2f
 .ends pfd
