@@ -49,5 +49,12 @@ unit:
 crossings: rtl
 	$(PYTHON) tools/crossings.py
 
+# drawn cells, from their KLayout scripts
+.PHONY: layout
+layout: $(BUILD)/gds/pfd.gds
+
+$(BUILD)/gds/pfd.gds: layout/pfd.py
+	$(PYTHON_EXE) layout/pfd.py $@
+
 clean:
 	rm -rf $(BUILD)
