@@ -49,7 +49,7 @@ def pump_current(env):
     work = env["dir"]
     body = "\n".join([
         f"Vdd vdd 0 {env['vdd']}", "Xfeed ibias vdd 0 ibias_feed",
-        "Xcp upb dn out ibias nbias vdd 0 chargepump", "Vout out 0 0.6",
+        "Xcp upb dn out ibias vdd 0 chargepump", "Vout out 0 0.6",
         "Vupb upb 0 0", "Vdn dn 0 0", vcochar.bias_hint(),
     ])
     control = "\n".join([

@@ -11,13 +11,7 @@ Xfeed ibias vdd 0 ibias_feed
 Vupb upb 0 {vdd*mode}
 Vdn dn 0 {vdd*mode}
 Vout out 0 0.6
-Xcp upb dn out ibias nbias vdd 0 chargepump
-
-* VCO bias load, four units of the nbias contract
-XMvco1 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco2 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco3 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco4 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
+Xcp upb dn out ibias vdd 0 chargepump
 
 .control
 set num_threads=1

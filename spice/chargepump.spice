@@ -1,6 +1,6 @@
 * Source-switched charge pump
 
-.subckt chargepump upb dn out ibias nbias vdd vss
+.subckt chargepump upb dn out ibias vdd vss
 
 * NMOS bias diode, unit 4u/2u at 10 uA for matching
 XMbias1 ibias ibias bias_src vss sg13_lv_nmos w=4u l=2u
@@ -20,15 +20,7 @@ XMpdiode1 pgate pgate pref_src vdd sg13_lv_pmos w=8u l=2u
 XMpdiode2 pgate pgate pref_src vdd sg13_lv_pmos w=8u l=2u
 XMpdiode3 pgate pgate pref_src vdd sg13_lv_pmos w=8u l=2u
 XMpdiode4 pgate pgate pref_src vdd sg13_lv_pmos w=8u l=2u
-XMpnbias1 nbias pgate pref_src vdd sg13_lv_pmos w=8u l=2u
-XMpnbias2 nbias pgate pref_src vdd sg13_lv_pmos w=8u l=2u
-XMpref_sw pref_src vss vdd vdd sg13_lv_pmos w=15u l=0.13u ; UP switch replica for six units
-
-* VCO bias diode, 20 uA in the units of the nbias contract
-XMnbias1 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-XMnbias2 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-XMnbias3 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-XMnbias4 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
+XMpref_sw pref_src vss vdd vdd sg13_lv_pmos w=10u l=0.13u ; UP switch replica
 
 * cascode bias, about 0.2 V across the DN mirror
 * It is fed from vdd by its own resistor, because a feed from the PMOS mirror would let the
@@ -41,7 +33,6 @@ XMvcasc2 vcasc_mid vcasc vss vss sg13_lv_nmos w=1.5u l=3u   ; sets the mirror dr
 Xcibias ibias vss cap_cmim w=40u l=40u    ; 2.4 pF holds the DN gate while the mirror turns on
 Xcpgate vdd pgate cap_cmim w=40u l=40u    ; 2.4 pF holds the UP gate
 Xcvcasc vcasc vss cap_cmim w=30u l=30u    ; 1.35 pF absorbs the parked source charge
-Xcnbias nbias vss cap_cmim w=20u l=20u    ; 0.6 pF against VCO kickback
 
 * DN output, four units for 40 uA
 XMdn1 dn_casc ibias dn_src vss sg13_lv_nmos w=4u l=2u
@@ -69,17 +60,4 @@ XMdn_inv_n dn_off dn vss vss sg13_lv_nmos w=0.5u l=0.13u   ; drives one park gat
 XMdn_inv_p dn_off dn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMdn_park dn_src dn_off vcasc vss sg13_lv_nmos w=4u l=0.13u ; NMOS, to pull up from vss at slow_cold
 
-* wire loads
-Cwbias_src bias_src vss 2f
-Cwref_src ref_src vss 2f
-Cwref_casc ref_casc vss 2f
-Cwpgate pgate vss 2f
-Cwpref_src pref_src vss 2f
-Cwvcasc vcasc vss 2f
-Cwvcasc_mid vcasc_mid vss 2f
-Cwdn_casc dn_casc vss 2f
-Cwdn_src dn_src vss 2f
-Cwup_src up_src vss 2f
-Cwup_on up_on vss 2f
-Cwdn_off dn_off vss 2f
 .ends chargepump

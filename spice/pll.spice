@@ -3,7 +3,7 @@
 .subckt pll ref ibias range band0 band1 band2 band3 hold align ratio0 ratio1 ratio2 ratio3 ratio4
 + fb clk vctrl vdd vss
 Xpfd ref fb hold upb dn vdd vss pfd
-Xcp upb dn vctrl ibias nbias vdd vss chargepump
+Xcp upb dn vctrl ibias vdd vss chargepump
 Xlf vctrl vss loopfilter
 Xvco vctrl band0 band1 band2 band3 range hold nbias out vdd vss vco
 Xdiv out ratio0 ratio1 ratio2 ratio3 ratio4 align fb vdd vss divider

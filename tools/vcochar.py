@@ -33,7 +33,7 @@ def circuit(vdd, ratio=16, start=RING_KICK):
     lines = [
         f"Vdd vdd 0 {vdd}",
         "Xfeed ibias vdd 0 ibias_feed",
-        "Xcp upb dn cpout ibias nbias vdd 0 chargepump",
+        "Xcp upb dn cpout ibias vdd 0 chargepump",
         f"Vupb upb 0 {vdd}",
         "Vdn dn 0 0",
         f"Vcpout cpout 0 {vdd / 2}",

@@ -20,17 +20,10 @@ Vhold hold_src 0 PWL(0 {vdd} 40n {vdd} 40.1n 0)
 Rhold hold_src hold 1k
 
 Xpfd ref fb hold upb dn vdd 0 pfd
-Xcp upb dn out ibias nbias vdd 0 chargepump
+Xcp upb dn out ibias vdd 0 chargepump
 
 * 20 uA bias
 Xrbias vdd ibias 0 rppd w=1u l=148u
-
-* VCO bias load, four units of the nbias contract with their drains at 0.4 V
-Vvco vco_drain 0 0.4
-XMvco1 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco2 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco3 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco4 vco_drain nbias 0 0 sg13_lv_nmos w=2u l=1u
 
 * loop filter stand-in, charge counted by the meter
 Vmeter out filter 0
@@ -39,7 +32,7 @@ Cfilter filter 0 14p
 
 .control
 set num_threads=1
-save vdd ref fb xpfd.ref_clk xpfd.fb_clk upb dn i(vmeter) i(vdd) i(vvco)
+save vdd ref fb xpfd.ref_clk xpfd.fb_clk upb dn i(vmeter) i(vdd)
 
 * figures stay at -999 when their measurement fails
 let charges = vector(5)*0 - 999
@@ -52,7 +45,6 @@ let skew_on = -999
 let skew_off = -999
 let input_skew = -999
 let power = -999
-let nbias_unit = -999
 
 * run each skew, fb lagging ref is positive
 foreach s -200p -50p 0 50p 200p
@@ -86,14 +78,13 @@ foreach s -200p -50p 0 50p 200p
     meas tran fb_in when v(fb)=half rise=1 from=155n
     meas tran fb_clk when v(xpfd.fb_clk)=half rise=1 from=155n
     meas tran supply avg i(vdd) from=135n to=185n
-    meas tran vco_load avg i(vvco) from=135n to=185n
+    meas tran vco_load avg from=135n to=185n
     let const.upb_width = (upb_rise - upb_fall)*1e12
     let const.dn_width = (dn_fall - dn_rise)*1e12
     let const.skew_on = (dn_rise - upb_fall)*1e12
     let const.skew_off = (dn_fall - upb_rise)*1e12
     let const.input_skew = ((fb_clk - fb_in) - (ref_clk - ref_in))*1e12
     let const.power = -supply*v(vdd)[0]*1e6
-    let const.nbias_unit = -vco_load/4*1e6
   end
 
   let const.run = const.run + 1
@@ -125,6 +116,5 @@ echo "static_offset_ps = $&offset"
 echo "hold_upb_min_v = $&hold_upb"
 echo "hold_dn_max_v = $&hold_dn"
 echo "power_uw = $&power"
-echo "nbias_unit_ua = $&nbias_unit"
 .endc
 .end

@@ -1,0 +1,285 @@
+"""Charge pump and bias mirror layout."""
+
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = os.path.join("build", "gds", "chargepump.gds")
+PORTS = ["upb", "dn", "out", "ibias", "vdd", "vss"]
+
+# Devices are listed as (kind, width, length, source, gate, drain) in um, or a tap.
+MIRROR_N = [4, 2]
+MIRROR_P = [8, 2]
+CASCODE = [16, 2]
+
+
+def nmos(source, gate, drain, w, l):
+    return ("nmos", w, l, source, gate, drain)
+
+
+def pmos(source, gate, drain, w, l):
+    return ("pmos", w, l, source, gate, drain)
+
+
+def dummy_n():
+    return nmos("vss", "vss", "vss", *MIRROR_N)
+
+
+def dummy_p():
+    return pmos("vdd", "vdd", "vdd", *MIRROR_P)
+
+
+# NMOS mirror row, common centroid: dn D, ref R, bias B as D R B D R R D B R D
+def dn_unit():
+    return nmos("dn_src", "ibias", "dn_casc", *MIRROR_N)
+
+
+def ref_unit():
+    return nmos("ref_src", "ibias", "ref_casc", *MIRROR_N)
+
+
+def bias_unit():
+    return nmos("bias_src", "ibias", "ibias", *MIRROR_N)
+
+
+def up_unit():
+    return pmos("up_src", "pgate", "out", *MIRROR_P)
+
+
+def diode_unit():
+    return pmos("pref_src", "pgate", "pgate", *MIRROR_P)
+
+
+ROW_N_MIRROR = [("ptap", "vss"), dummy_n(), dn_unit(), ref_unit(), bias_unit(), dn_unit(), ref_unit(),
+                ref_unit(), dn_unit(), bias_unit(), ref_unit(), dn_unit(), dummy_n(), ("ptap", "vss")]
+
+# PMOS mirror row, common centroid: up U, diode P as U P P U U P P U
+ROW_P_MIRROR = [("ntap", "vdd"), dummy_p(), up_unit(), diode_unit(), diode_unit(), up_unit(), up_unit(),
+                diode_unit(), diode_unit(), up_unit(), dummy_p(), ("ntap", "vdd")]
+
+# NMOS switches, cascodes and cascode bias; the DN path mirrors the reference path
+ROW_N_SWITCH = [
+    ("ptap", "vss"),
+    nmos("vcasc_mid", "vcasc", "vcasc", 2, 1),
+    nmos("vss", "vcasc", "vcasc_mid", 1.5, 3),
+    nmos("vss", "vdd", "bias_src", 1, 0.13),
+    nmos("ref_casc", "vcasc", "pgate", *CASCODE),
+    nmos("vss", "vdd", "ref_src", 2, 0.13),
+    ("ptap", "vss"),
+    nmos("vss", "dn", "dn_src", 2, 0.13),
+    nmos("dn_casc", "vcasc", "out", *CASCODE),
+    nmos("vcasc", "dn_off", "dn_src", 4, 0.13),
+    nmos("vss", "dn", "dn_off", 0.5, 0.13),
+    nmos("vss", "upb", "up_on", 0.5, 0.13),
+    ("ptap", "vss"),
+]
+
+# PMOS switches and park path, the UP path drawn like the DN path above
+ROW_P_SWITCH = [
+    ("ntap", "vdd"),
+    pmos("vdd", "vss", "pref_src", 10, 0.13),
+    ("ntap", "vdd"),
+    pmos("vdd", "upb", "up_src", 10, 0.13),
+    pmos("vcasc", "up_on", "up_src", 8, 0.13),
+    pmos("vdd", "dn", "dn_off", 1, 0.13),
+    pmos("vdd", "upb", "up_on", 1, 0.13),
+    ("ntap", "vdd"),
+]
+
+# Capacitors as (top plate, bottom plate, side in um), and the cascode bias resistor
+CAPACITORS = [("ibias", "vss", 40), ("vdd", "pgate", 40), ("vcasc", "vss", 30)]
+RESISTOR = ("vdd", "vcasc", 0.5, 110)
+
+DEVICE_GAP = 1.0
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.0
+CHANNEL_GAP = 1.2
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("chargepump")
+LAYERS = {name: layout.layer(number, datatype) for name, (number, datatype) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+}.items()}
+
+# points that each net's spine must reach, as (x, y, layer)
+pads = {}
+cells = {}
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LAYERS[layer]).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def pcell(name, x, y, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", parameters)
+    cell = cells[key]
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    return cell
+
+
+def via(x, y, bottom, top_layer):
+    pcell("via_stack", x, y, vn_columns=1, vn_rows=1, b_layer=bottom, t_layer=top_layer)
+
+
+def place_row(items, y0):
+    """Place a row; return stubs as (net, x, y, side) with side up for S/D and down for gates."""
+    x = 0.0
+    points = []
+    right = 0.0
+    for item in items:
+        if item[0] in ("ptap", "ntap"):
+            pcell(item[0] + "1", x, y0 + 1.0, w="1u", l="1u")
+            via(x + 0.5, y0 + 1.5, "Metal1", "Metal2")
+            points.append((item[1], x + 0.5, y0 + 1.5, "up"))
+            x += 1.0 + DEVICE_GAP + 0.3
+            continue
+        kind, w, l, source, gate, drain = item
+        cell = pcell(kind, x, y0, w=f"{w}u", l=f"{l}u", ng=1)
+        # S/D strips from the PCell's first metal
+        metal = sorted(
+            [shape.bbox() for shape in cell.each_shape(layout.layer(8, 0))], key=lambda b: b.left)
+        source_x = (metal[0].left + metal[0].right) / 2000 + x
+        drain_x = (metal[-1].left + metal[-1].right) / 2000 + x
+        gate_x = (source_x + drain_x) / 2
+        via(source_x, y0 + w - 0.15, "Metal1", "Metal2")
+        via(drain_x, y0 + w - 0.15, "Metal1", "Metal2")
+        points.append((source, source_x, y0 + w - 0.15, "up"))
+        points.append((drain, drain_x, y0 + w - 0.15, "up"))
+
+        # gate contact below the channel
+        box("GatPoly", gate_x - l / 2, y0 - 0.18, gate_x + l / 2, y0 - 0.45)
+        box("GatPoly", gate_x - 0.18, y0 - 0.45, gate_x + 0.18, y0 - 0.81)
+        box("Cont", gate_x - 0.08, y0 - 0.71, gate_x + 0.08, y0 - 0.55)
+        box("Metal1", gate_x - 0.18, y0 - 0.78, gate_x + 0.18, y0 - 0.48)
+        via(gate_x, y0 - 0.63, "Metal1", "Metal2")
+        points.append((gate, gate_x, y0 - 0.63, "down"))
+        right = cell.bbox().right / 1000 + x
+        x = right + DEVICE_GAP
+    return points, x
+
+
+def channel_nets(points, side):
+    nets = []
+    for net, _, _, point_side in points:
+        if point_side == side and net not in nets:
+            nets.append(net)
+    return nets
+
+
+def route_row(items, y0, well=False):
+    """Place a row between its gate channel below and its S/D channel above; return its top."""
+    gate_nets = []
+    for item in items:
+        if item[0] not in ("ptap", "ntap") and item[4] not in gate_nets:
+            gate_nets.append(item[4])
+    height = max(item[1] for item in items if item[0] not in ("ptap", "ntap"))
+    gate_channel = y0
+    device_y = gate_channel + len(gate_nets) * TRACK_PITCH + CHANNEL_GAP + 0.8
+    points, right = place_row(items, device_y)
+    sd_nets = channel_nets(points, "up")
+    sd_channel = device_y + height + CHANNEL_GAP
+    tracks = {}
+    for index, net in enumerate(gate_nets):
+        tracks[(net, "down")] = gate_channel + index * TRACK_PITCH
+    for index, net in enumerate(sd_nets):
+        tracks[(net, "up")] = sd_channel + index * TRACK_PITCH
+    for net, x, y, side in points:
+        track_y = tracks[(net, side)]
+        box("Metal2", x - 0.1, y, x + 0.1, track_y)
+        via(x, track_y, "Metal2", "Metal3")
+        pads.setdefault(net, []).append((x, track_y, "Metal3"))
+    if well:
+        box("NWell", -0.6, device_y - 0.6, right - DEVICE_GAP + 0.6, device_y + height + 0.6)
+    return sd_channel + len(sd_nets) * TRACK_PITCH + 1.0, right
+
+
+# rows from the bottom: NMOS mirror, NMOS switches, PMOS switches, PMOS mirror
+y = 0.0
+rows_right = 0.0
+for items, well in ((ROW_N_MIRROR, False), (ROW_N_SWITCH, False), (ROW_P_SWITCH, True), (ROW_P_MIRROR, True)):
+    y, right = route_row(items, y, well)
+    rows_right = max(rows_right, right)
+    y += 1.5 if not well else 2.5
+
+# capacitors stacked above the rows, with the resistor beside them
+cap_points = []
+cap_y = y + 2.0
+for top_net, bottom_net, side in CAPACITORS:
+    pcell("cmim", 0.6, cap_y, w=f"{side}u", l=f"{side}u")
+    cap_points.append((top_net, bottom_net, side, cap_y))
+    cap_y += side + 4.0
+resistor_x = 46.0
+top_net, bottom_net, width, length = RESISTOR
+pcell("rppd", resistor_x, y + 3.0, w=f"{width}u", l=f"{length}u")
+resistor_ends = [(bottom_net, resistor_x + 0.25, y + 3.0 - 0.28), (top_net, resistor_x + 0.25, y + 3.0 + length + 0.28)]
+area_right = max(rows_right, resistor_x + 3.0)
+
+# one Metal4 spine a net, right of everything
+nets = []
+for net in PORTS + sorted(pads):
+    if net not in nets:
+        nets.append(net)
+spine_x = {net: area_right + 2.0 + index * SPINE_PITCH for index, net in enumerate(nets)}
+
+# tracks to the spines
+for net, points in pads.items():
+    for x, track_y, _ in points:
+        box("Metal3", x, track_y - 0.1, spine_x[net], track_y + 0.1)
+    for track_y in sorted({point[1] for point in points}):
+        via(spine_x[net], track_y, "Metal3", "Metal4")
+
+# resistor ends on Metal3 to the spines
+for net, x, end_y in resistor_ends:
+    via(x, end_y, "Metal1", "Metal3")
+    box("Metal2", x - 0.2, end_y - 0.2, x + 0.2, end_y + 0.2)
+    box("Metal3", x, end_y - 0.1, spine_x[net], end_y + 0.1)
+    via(spine_x[net], end_y, "Metal3", "Metal4")
+    pads.setdefault(net, []).append((spine_x[net], end_y, "Metal3"))
+
+# capacitor plates: Metal5 bottom, TopMetal1 top
+for top_net, bottom_net, side, cap_y in cap_points:
+    right = 0.6 + side
+    bottom_y = cap_y + side * 0.25
+    top_y = cap_y + side * 0.75
+    box("Metal5", right, bottom_y - 0.5, spine_x[bottom_net] + 0.3, bottom_y + 0.5)
+    via(spine_x[bottom_net], bottom_y, "Metal4", "Metal5")
+    pads.setdefault(bottom_net, []).append((spine_x[bottom_net], bottom_y, "Metal5"))
+    box("TopMetal1", right - 2.0, top_y - 1.0, spine_x[top_net] + 0.82, top_y + 1.0)
+    via(spine_x[top_net], top_y, "Metal4", "TopMetal1")
+    pads.setdefault(top_net, []).append((spine_x[top_net], top_y, "TopMetal1"))
+
+# spines
+for net in nets:
+    ys = [point[1] for point in pads.get(net, [])]
+    if not ys:
+        continue
+    low, high = min(ys) - 0.5, max(ys) + 0.5
+    if net in PORTS:
+        high = max(high, cap_y)
+    box("Metal4", spine_x[net] - 0.1, low, spine_x[net] + 0.1, high)
+
+# port labels at the top of each port spine
+for net in PORTS:
+    x = spine_x[net]
+    box("Metal4.pin", x - 0.1, cap_y - 1.0, x + 0.1, cap_y)
+    for layer in ("Metal4.pin", "Metal4.text"):
+        top.shapes(LAYERS[layer]).insert(pya.Text(net, pya.Trans(um(x), um(cap_y - 0.5))))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+top.flatten(True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
