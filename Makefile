@@ -45,5 +45,12 @@ sim: rtl
 unit:
 	$(PYTHON) tools/unit.py
 
+# pump layout from its script
+.PHONY: layout
+layout: $(BUILD)/gds/chargepump.gds
+
+$(BUILD)/gds/chargepump.gds: layout/chargepump.py
+	$(PYTHON_EXE) layout/chargepump.py
+
 clean:
 	rm -rf $(BUILD)
