@@ -27,6 +27,9 @@ Xlf vctrl nz 0 filter
 Xr4 v4 n4 vdd ref_src fb_src ripple
 Xr6 v6 n6 vdd ref_src fb_src ripple
 Xr8 v8 n8 vdd ref_src fb_src ripple
+.nodeset v(xr4.ibias)=0.44 v(xr6.ibias)=0.44 v(xr8.ibias)=0.44 v(ibias_up)=0.44 v(ibias_dn)=0.44
+.nodeset v(xr4.xcp.pgate)=0.47 v(xr6.xcp.pgate)=0.47 v(xr8.xcp.pgate)=0.47 v(xcp_up.pgate)=0.47 v(xcp_dn.pgate)=0.47
+.nodeset v(xr4.xcp.vcasc)=0.6 v(xr6.xcp.vcasc)=0.6 v(xr8.xcp.vcasc)=0.6 v(xcp_up.vcasc)=0.6 v(xcp_dn.vcasc)=0.6
 .ic v(v4)=0.4 v(n4)=0.4 v(v6)=0.6 v(n6)=0.6 v(v8)=0.8 v(n8)=0.8
 
 * UP alone and DN alone, each PFD output loaded by one pump input
@@ -65,32 +68,32 @@ echo "ripple_06_mv = $&ripple_06"
 echo "ripple_08_mv = $&ripple_08"
 echo "ripple_mv = $&ripple_mv"
 
-* pulse edges at half of 40 uA, from the reference edge at 160 ns
+* current pulses after the 160 ns reference edge
+* Each pulse begins with a spike of channel charge of the opposite sign, so its start is taken at the first
+* crossing of half of 40 uA in the pumping direction, and its spread as the charge delivered within 2 ns.
 echo "measuring current pulses after the 160 ns edge"
 let half = v(vdd)[0]/2
 meas tran ref_edge when v(ref_src)=half rise=1 from=155n
-meas tran up_on when i(vout_up)=-20u fall=1 from=159n
-meas tran up_off when i(vout_up)=-20u rise=1 from=159n
-meas tran dn_on when i(vout_dn)=20u rise=1 from=159n
-meas tran dn_off when i(vout_dn)=20u fall=1 from=159n
+meas tran up_on when i(vout_up)=20u rise=1 from=159n
+meas tran dn_on when i(vout_dn)=-20u fall=1 from=159n
 meas tran q_up integ i(vout_up) from=155n to=205n
 meas tran q_dn integ i(vout_dn) from=155n to=205n
+meas tran q_up_2ns integ i(vout_up) from=155n to=162n
+meas tran q_dn_2ns integ i(vout_dn) from=155n to=162n
 let up_start_ps = (up_on - ref_edge)*1e12
-let up_end_ps = (up_off - ref_edge)*1e12
 let dn_start_ps = (dn_on - ref_edge)*1e12
-let dn_end_ps = (dn_off - ref_edge)*1e12
 let start_skew_ps = up_start_ps - dn_start_ps
-let end_skew_ps = up_end_ps - dn_end_ps
-let charge_up_fc = -q_up*1e15
-let charge_dn_fc = q_dn*1e15
+let charge_up_fc = q_up*1e15
+let charge_dn_fc = -q_dn*1e15
+let charge_up_2ns_fc = q_up_2ns*1e15
+let charge_dn_2ns_fc = -q_dn_2ns*1e15
 echo "up_start_ps = $&up_start_ps"
-echo "up_end_ps = $&up_end_ps"
 echo "dn_start_ps = $&dn_start_ps"
-echo "dn_end_ps = $&dn_end_ps"
 echo "start_skew_ps = $&start_skew_ps"
-echo "end_skew_ps = $&end_skew_ps"
 echo "charge_up_fc = $&charge_up_fc"
 echo "charge_dn_fc = $&charge_dn_fc"
+echo "charge_up_2ns_fc = $&charge_up_2ns_fc"
+echo "charge_dn_2ns_fc = $&charge_dn_2ns_fc"
 wrdata pulses.data i(vout_up) i(vout_dn) v(v6) v(upb_up) v(dn_dn) v(xcp_up.up_src) v(xcp_dn.dn_src) v(xcp_dn.dn_casc)
 .endc
 .end
