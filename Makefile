@@ -56,5 +56,12 @@ layout: $(BUILD)/gds/pfd.gds
 $(BUILD)/gds/pfd.gds: layout/pfd.py
 	$(PYTHON_EXE) layout/pfd.py $@
 
+# pump layout from its script
+.PHONY: layout
+layout: $(BUILD)/gds/chargepump.gds
+
+$(BUILD)/gds/chargepump.gds: layout/chargepump.py
+	$(PYTHON_EXE) layout/chargepump.py
+
 clean:
 	rm -rf $(BUILD)
