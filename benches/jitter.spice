@@ -4,19 +4,13 @@ VCO period jitter at 960 MHz
 * A transient of the whole VCO gives the operating point at 960 MHz, and .noise on a frozen copy of one ring stage
 * and on the bank gate pd gives the noise, which is converted to time with the measured slope and df/dv(pd).
 * Included: thermal and flicker channel noise of the eight devices of one ring stage at its output crossing, and
-* the noise at pd from the reference diode, the V-to-I devices and rppd, the band switches, the nbias rppd and diode.
+* the noise at pd from the threshold reference, the reference diode, the V-to-I devices and rppd and the band switches.
 * Not included: the bank's own drain noise into vr, the level shifter and output inverter, supply noise, the vctrl
 * feed (the loop filter's noise is the PLL's), noise below 100 kHz, and flicker correlation between transitions.
-
 .param code=0 vc=0.6
 .param vr_cross=0.8 a1_cross=0 b1_cross=0.8 a2_cross=0.4 b2_cross=0.4 a3_cross=0.8 b3_cross=0
 
-* supply and nbias
-* The diode and its filter capacitor stand for the pump's nbias output, which carries the same 600 fF.
 Vdd vdd 0 {vdd}
-XRbias vdd nbias 0 rppd w=1u l=167u                 ; about 20 uA at typical
-XMbias nbias nbias 0 0 sg13_lv_nmos w=8u l=1u
-Xcnbias nbias 0 cap_cmim w=20u l=20u
 
 * control voltage and pins from logic levels
 * The vctrl feed resistor is noiseless, so that the figure belongs to the free-running VCO.
@@ -35,7 +29,7 @@ Rb3 b3s band3 1k
 Rrg rgs range 1k
 Rhd hds hold 1k
 
-Xdut vctrl band0 band1 band2 band3 range hold nbias out vdd 0 vco
+Xdut vctrl band0 band1 band2 band3 range hold out vdd 0 vco
 Cload out 0 10f
 
 * start the ring with one edge in flight
@@ -43,7 +37,7 @@ Cload out 0 10f
 .ic v(xdut.a1)=0 v(xdut.b1)={0.7*vdd} v(xdut.a2)={0.7*vdd} v(xdut.b2)=0
 + v(xdut.a3)=0 v(xdut.b3)={0.7*vdd} v(xdut.a4)={0.7*vdd} v(xdut.b4)=0
 
-* copy of ring stage 2 with the stage 3 drivers as its load
+* copy of ring stage 2 with stage 3 as its load
 * Every node is held at its value at the crossing instant. The H sources turn the current into each output holder
 * into a voltage (1 V per A), so .noise gives the short-circuit noise current of the two outputs.
 Vsupply rc 0 {vr_cross}
@@ -55,18 +49,8 @@ Vnexta a3c 0 {a3_cross}
 Vnextb b3c 0 {b3_cross}
 Hcurrenta ia 0 Vholda 1
 Hcurrentb ib 0 Vholdb 1
-XMdrvan a2c a1c 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XMdrvap a2c a1c rc rc sg13_lv_pmos w=3u l=0.13u
-XMdrvbn b2c b1c 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XMdrvbp b2c b1c rc rc sg13_lv_pmos w=3u l=0.13u
-XMkeepan a2c b2c 0 0 sg13_lv_nmos w=0.9u l=0.13u
-XMkeepap a2c b2c rc rc sg13_lv_pmos w=1.8u l=0.13u
-XMkeepbn b2c a2c 0 0 sg13_lv_nmos w=0.9u l=0.13u
-XMkeepbp b2c a2c rc rc sg13_lv_pmos w=1.8u l=0.13u
-XMloadan a3c a2c 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XMloadap a3c a2c rc rc sg13_lv_pmos w=3u l=0.13u
-XMloadbn b3c b2c 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XMloadbp b3c b2c rc rc sg13_lv_pmos w=3u l=0.13u
+Xcopy a1c b1c a2c b2c rc 0 vco_stage
+Xnext a2c b2c a3c b3c rc 0 vco_stage
 Cwa2 a2c 0 5f
 Cwb2 b2c 0 5f
 

@@ -1,9 +1,21 @@
 * Ring VCO
 
-.subckt vco vctrl band0 band1 band2 band3 range hold nbias out vdd vss
+* one pseudo-differential delay stage
+* Its PMOS bulks sit on vr in their own n-well, so vdd does not reach the ring through body effect.
+.subckt vco_stage ina inb outa outb vr vss
+XMdrvan outa ina vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMdrvap outa ina vr vr sg13_lv_pmos w=3u l=0.13u
+XMdrvbn outb inb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMdrvbp outb inb vr vr sg13_lv_pmos w=3u l=0.13u
+XMkeepan outa outb vss vss sg13_lv_nmos w=0.9u l=0.13u     ; 0.6 of the driver, 0.3 stays latched
+XMkeepap outa outb vr vr sg13_lv_pmos w=1.8u l=0.13u
+XMkeepbn outb outa vss vss sg13_lv_nmos w=0.9u l=0.13u
+XMkeepbp outb outa vr vr sg13_lv_pmos w=1.8u l=0.13u
+.ends vco_stage
+
+.subckt vco vctrl band0 band1 band2 band3 range hold out vdd vss
 
 * invert the control bits
-* minimum size, static logic
 XMi0n band0b band0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMi0p band0b band0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMi1n band1b band1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -15,19 +27,29 @@ XMi3p band3b band3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMihn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMihp holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* hold divider
-* Each switch is a stacked pair to keep its off-state leakage into vctrl near 2 nA at ff and 105 C.
-XMhp1 hp holdb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMhp2 htop holdb hp vdd sg13_lv_pmos w=1.5u l=0.13u
-XMhn1 hn hold vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMhn2 hbot hold hn vss sg13_lv_nmos w=0.6u l=0.13u
-XRh1 htop vctrl vss rppd w=1u l=44u         ; 11.4 kohm, Thevenin 7.2 kohm with the switches
-XRh2 vctrl hbot vss rppd w=1u l=44u
+* threshold reference, Iref = Vgs(XMsense)/Rref
+* XMsense compares its own current at Vgs = Iref*Rref with the mirrored Iref, and XMloop closes the loop
+* through the PMOS mirror. Both gain nodes sit about one Vgs above vss, so the stack fits 1.08 V.
+XMsense ra rb vss vss sg13_lv_nmos w=2u l=1u              ; Vgs near 0.36 V at 5 uA, tracks the ring's threshold
+XMpa ra rd vdd vdd sg13_lv_pmos w=2u l=1u                 ; L of 1 um keeps the mirror pole above the loop crossover
+XMloop rd ra vss vss sg13_lv_nmos w=2u l=1u
+XMpd rd rd vdd vdd sg13_lv_pmos w=2u l=1u
+XMpr rb rd vdd vdd sg13_lv_pmos w=2u l=1u
+XRref rb vss vss rppd w=0.5u l=140u                         ; 73 kohm, Iref about 5 uA at typical
+XCcomp ra vss cap_cmim w=32u l=32u                          ; 1.5 pF, dominant pole well below the mirror and rb poles
+
+* start the reference
+* XMkick pulls the mirror gate down only while rb sits near vss, and is cut off once the loop runs.
+* XMsensor needs only a few hundred nA from the long pull-up to hold the kick off.
+XMweak kick vss vdd vdd sg13_lv_pmos w=0.15u l=20u
+XMsensor kick rb vss vss sg13_lv_nmos w=1u l=0.5u
+XMkick rd kick vss vss sg13_lv_nmos w=0.3u l=0.5u
+Cwkick kick vss 2f
 
 * tuning current
-XMfix pd nbias vss vss sg13_lv_nmos w=6.8u l=1u     ; 3.4 times the pump bias diode, 16 uA fixed part
-XMtune pd vctrl tune vss sg13_lv_nmos w=2u l=1u     ; narrow, so the slope rises with vctrl and Kvco/f stays flat
-XRtune tune vss vss rppd w=1u l=125u                ; 32 kohm, about 19 uA/V at 0.6 V
+XMfix pd ra vss vss sg13_lv_nmos w=2u l=1u m=3              ; three copies of XMloop, about 15 uA fixed part
+XMtune pd vctrl tune vss sg13_lv_nmos w=2u l=1u             ; narrow, so the slope rises with vctrl and Kvco/f stays flat
+XRtune tune vss vss rppd w=1u l=150u                        ; 39 kohm, sets Kvco/f near 0.5 /V at typical
 
 * reference diode, range drops six of sixteen units
 * A current gain of 1.6 gives the 1.37 frequency step of the range pin.
@@ -51,53 +73,18 @@ XMg3p pd band3b g3 vdd sg13_lv_pmos w=4u l=0.13u
 XMg3u g3 band3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * band current bank
-* The base is 9.6 codes, not 16, because the ring runs at f ~ I^0.65 and 16 would span only 1.5 times.
-XMbase vr pd vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=67
+* The base is 12.9 codes, which keeps the bottom step near 5.6 % on the real load while the bank spans 1.7 times.
+XMbase vr pd vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=90       ; 67 gave a 7 % bottom step
 XMbit0 vr g0 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=7
 XMbit1 vr g1 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=14
 XMbit2 vr g2 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=28
 XMbit3 vr g3 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=56
 
-* ring stage 1, crossed
-* Ring PMOS bulks sit on vr in their own n-well, so vdd does not reach the ring through body effect.
-XMdrv1an a1 b4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv1ap a1 b4 vr vr sg13_lv_pmos w=3u l=0.13u
-XMdrv1bn b1 a4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv1bp b1 a4 vr vr sg13_lv_pmos w=3u l=0.13u
-XMkeep1an a1 b1 vss vss sg13_lv_nmos w=0.9u l=0.13u     ; 0.6 of the driver, 0.3 stays latched
-XMkeep1ap a1 b1 vr vr sg13_lv_pmos w=1.8u l=0.13u
-XMkeep1bn b1 a1 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep1bp b1 a1 vr vr sg13_lv_pmos w=1.8u l=0.13u
-
-* ring stage 2
-XMdrv2an a2 a1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv2ap a2 a1 vr vr sg13_lv_pmos w=3u l=0.13u
-XMdrv2bn b2 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv2bp b2 b1 vr vr sg13_lv_pmos w=3u l=0.13u
-XMkeep2an a2 b2 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep2ap a2 b2 vr vr sg13_lv_pmos w=1.8u l=0.13u
-XMkeep2bn b2 a2 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep2bp b2 a2 vr vr sg13_lv_pmos w=1.8u l=0.13u
-
-* ring stage 3
-XMdrv3an a3 a2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv3ap a3 a2 vr vr sg13_lv_pmos w=3u l=0.13u
-XMdrv3bn b3 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv3bp b3 b2 vr vr sg13_lv_pmos w=3u l=0.13u
-XMkeep3an a3 b3 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep3ap a3 b3 vr vr sg13_lv_pmos w=1.8u l=0.13u
-XMkeep3bn b3 a3 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep3bp b3 a3 vr vr sg13_lv_pmos w=1.8u l=0.13u
-
-* ring stage 4
-XMdrv4an a4 a3 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv4ap a4 a3 vr vr sg13_lv_pmos w=3u l=0.13u
-XMdrv4bn b4 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMdrv4bp b4 b3 vr vr sg13_lv_pmos w=3u l=0.13u
-XMkeep4an a4 b4 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep4ap a4 b4 vr vr sg13_lv_pmos w=1.8u l=0.13u
-XMkeep4bn b4 a4 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeep4bp b4 a4 vr vr sg13_lv_pmos w=1.8u l=0.13u
+* four stages, the first crossed
+Xstage1 b4 a4 a1 b1 vr vss vco_stage
+Xstage2 a1 b1 a2 b2 vr vss vco_stage
+Xstage3 a2 b2 a3 b3 vr vss vco_stage
+Xstage4 a3 b3 a4 b4 vr vss vco_stage
 
 * level shifter
 * series input PMOS weakens the pull-up while the ring node is high
@@ -114,6 +101,23 @@ XMoutn out y vss vss sg13_lv_nmos w=1.4u l=0.13u
 XMoutp out y vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMdumn xd x vss vss sg13_lv_nmos w=1.4u l=0.13u
 XMdump xd x vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+
+* hold level source
+* An NMOS diode carries a mirror of Iref and the divider current, so its voltage rises at ss and cold while vdd falls.
+* The feed is switched by a stacked pair as well, because with hold low its leakage would reach vctrl through XRh2.
+XMhfeed1 hf1 holdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMhfeed2 hf holdb hf1 vdd sg13_lv_pmos w=1u l=0.13u
+XMhmirror hth rd hf vdd sg13_lv_pmos w=2u l=1u m=4          ; 4 Iref keeps the diode on at the divider's lowest current
+XMhdiode hth hth hs vss sg13_lv_nmos w=12u l=2u             ; size that flattens the hold over the three corners
+
+* hold divider
+* Each switch is a stacked pair, which keeps the leakage into vctrl with hold low near 4.5 nA at ff and 105 C.
+XMhp1 hp holdb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XMhp2 htop holdb hp vdd sg13_lv_pmos w=1.5u l=0.13u
+XMhn1 hs hold hn vss sg13_lv_nmos w=1u l=0.13u
+XMhn2 hn hold vss vss sg13_lv_nmos w=1u l=0.13u
+XRh1 htop vctrl vss rppd w=1u l=100u                        ; 26 kohm, weights vdd by about 0.23
+XRh2 vctrl hth vss rppd w=1u l=30u                          ; 7.8 kohm, Thevenin below 9.4 kohm with the diode and switches
 
 * wire loads
 Cwa1 a1 vss 5f
@@ -140,7 +144,13 @@ Cwhb holdb vss 2f
 Cwhp hp vss 2f
 Cwht htop vss 2f
 Cwhn hn vss 2f
-Cwhl hbot vss 2f
+Cwhs hs vss 2f
+Cwhf hf vss 2f
+Cwhf1 hf1 vss 2f
+Cwhth hth vss 2f
+Cwra ra vss 2f
+Cwrb rb vss 2f
+Cwrd rd vss 2f
 Cwx x vss 2f
 Cwy y vss 2f
 Cwsx sx vss 2f

@@ -15,7 +15,7 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 | PFD | `spice/pfd.spice` | identical two-inverter buffers on ref and fb, two resettable flip-flops with an AND reset, upb through an inverter and dn through a matched transmission gate; hold forces reset |
 | Charge pump | `spice/chargepump.spice` | 40 uA, switches in the sources of the mirror outputs, park paths for the idle sources, DN cascode, bias diode and the nbias output for the VCO |
 | Loop filter | `spice/loopfilter.spice` | 28 kOhm rsil, 14 pF and 0.4 pF cap_cmim |
-| VCO | `spice/vco.spice` | four pseudo-differential current-starved stages with keepers, ratiometric tuning (a fixed part from nbias plus a degenerated V-to-I), 4-bit binary bank, range pin, switched rppd hold divider |
+| VCO | `spice/vco.spice` | four pseudo-differential current-starved stages with keepers, ratiometric tuning (a fixed part from its own threshold reference, Iref = Vgs/R, plus a degenerated V-to-I), 4-bit binary bank, range pin, switched rppd hold divider that weights vdd against a threshold diode |
 | 2/3 cell, divider | `spice/divcell.spice`, `spice/divider.spice` | truly modular divider of five TSPC 2/3 cells, N = 32 + ratio, align resets every cell |
 | Output buffer | `spice/clkbuf.spice` | three inverters into 50 fF |
 | Top | `spice/pll.spice` | the blocks and the estimated wire loads between them |
