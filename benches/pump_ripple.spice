@@ -9,7 +9,7 @@ Vfb fb_src 0 PULSE(0 {vdd} 10n 100p 100p 24.9n 50n)
 
 * loop filter copy, 36 kOhm, 26 pF, 0.4 pF and 0.2 pF of VCO and wire load
 .subckt filter vctrl nz vss
-XR1 vctrl nz vss rsil w=0.5u l=2670u
+XR1 vctrl nz vss rsil w=0.5u l=2670u sw_et=1
 XC1 nz vss cap_cmim w=129.5u l=129.5u
 XC2 vctrl vss cap_cmim w=16u l=16u
 XCload vctrl vss cap_cmim w=11.4u l=11.4u
