@@ -5,7 +5,7 @@
 Xpfd ref fb hold upb dn vdd vss pfd
 Xcp upb dn vctrl ibias vdd vss chargepump
 Xlf vctrl vss loopfilter
-Xvco vctrl band0 band1 band2 band3 range hold nbias out vdd vss vco
+Xvco vctrl band0 band1 band2 band3 range hold out vdd vss vco
 Xdiv out ratio0 ratio1 ratio2 ratio3 ratio4 align fb vdd vss divider
 Xbuf out clk vdd vss clkbuf
 
@@ -13,7 +13,6 @@ Xbuf out clk vdd vss clkbuf
 Cwupb upb vss 4f      ; 20 um
 Cwdn dn vss 4f        ; 20 um
 Cwvctrl vctrl vss 20f ; 100 um across the filter
-Cwnbias nbias vss 30f ; 150 um to the VCO bank
 Cwout out vss 6f      ; 30 um to divider and buffer
 Cwfb fb vss 10f       ; 50 um back to the PFD
 .ends pll

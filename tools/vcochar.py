@@ -34,17 +34,12 @@ def circuit(vdd, ratio=16, start=RING_KICK, divider=False):
     bits = [(ratio >> k) & 1 for k in range(5)]
     lines = [
         f"Vdd vdd 0 {vdd}",
-        "Xfeed ibias vdd 0 ibias_feed",
-        "Xcp upb dn cpout ibias vdd 0 chargepump",
-        f"Vupb upb 0 {vdd}",
-        "Vdn dn 0 0",
-        f"Vcpout cpout 0 {vdd / 2}",
         "Vctl ctl 0 0.6",
         "Rctl ctl vctrl 1k",
         "Vb0 band0 0 0", "Vb1 band1 0 0", "Vb2 band2 0 0", "Vb3 band3 0 0",
         "Vrange range 0 0",
         "Vhold hold 0 0",
-        "Xvco vctrl band0 band1 band2 band3 range hold nbias out vdd 0 vco",
+        "Xvco vctrl band0 band1 band2 band3 range hold out vdd 0 vco",
         "Xbuf out clk vdd 0 clkbuf",
         "Cclk clk 0 50f",
         "Cwout out 0 6f",
