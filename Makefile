@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/merpace.toml
 BUILD   := build
 
-.PHONY: all rtl check test-measure test-logic signoff sim unit crossings clean
+.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings clean
 
 all: rtl
 
@@ -29,11 +29,17 @@ test-logic: $(BUILD)/band_select_tb.vvp
 	vvp -n $< | tee $(BUILD)/band_select_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/band_select_tb.log
 
-signoff: rtl
-	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
+# the drawn blocks' configurations run beside the core's, whose closed loops set the time
+signoff: rtl layout
+	signoff run signoff/pfd.toml > $(BUILD)/signoff_pfd.log 2>&1 & \
+	signoff run signoff/chargepump.toml > $(BUILD)/signoff_chargepump.log 2>&1 & \
+	signoff run $(CONFIG) | tee $(BUILD)/signoff_merpace.log; wait
+	@for name in pfd chargepump; do echo "== signoff/$$name.toml"; cat $(BUILD)/signoff_$$name.log; done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
-	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for name in pfd chargepump merpace; do \
+	    tail -n 1 $(BUILD)/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff/$$name.toml did not pass"; exit 1; }; \
+	done
 
 # the loop locking at the typical corner, with a plot
 sim: rtl
@@ -50,15 +56,10 @@ crossings: rtl
 	$(PYTHON) tools/crossings.py
 
 # drawn cells, from their KLayout scripts
-.PHONY: layout
-layout: $(BUILD)/gds/pfd.gds
+layout: $(BUILD)/gds/pfd.gds $(BUILD)/gds/chargepump.gds
 
 $(BUILD)/gds/pfd.gds: layout/pfd.py
 	$(PYTHON_EXE) layout/pfd.py $@
-
-# pump layout from its script
-.PHONY: layout
-layout: $(BUILD)/gds/chargepump.gds
 
 $(BUILD)/gds/chargepump.gds: layout/chargepump.py
 	$(PYTHON_EXE) layout/chargepump.py
