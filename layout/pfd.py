@@ -64,6 +64,7 @@ def inverter(name, w_p, w_n, gate, out, ng_p=1, ng_n=1):
 
 
 # Columns of the UP half, left to right. The DN half is its mirror.
+# Devices wider than 2 um are split into equal fingers of at most 2 um, so that each row has one height.
 def half(side):
     s, c, x = ("up", "ref", "u") if side == "up" else ("dn", "fb", "d")
     arm, arm_b, set_b, q, q_b = s + "_arm", s + "_arm_b", s + "_set_b", s + "_q", s + "_q_b"

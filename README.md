@@ -76,8 +76,27 @@ Two commands do all the work on a fresh machine with the tools of this workplace
 | `acquire` | the search's trial codes, then 2.2 us of closed loop from the release, with hold and align driven by the kit's flip-flops clocked by the buffered reference | `frequency_error_pct`, `settle_us` |
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the bank bias at the 960 MHz operating point | `period_jitter_ps` |
+| `offset` (`signoff/pfd.toml`) | the drawn PFD driving the pump with the core's 4 fF route loads, out held at 0.6 V, ref and fb through 50 ohm; the skew at the PFD pins at which the net pump charge per period is zero, from runs at -30 ps, +30 ps and the estimate | `static_phase_offset_ps` (magnitude), `balance_skew_ps` (fb minus ref), `icp_ua`, `reset_pulse_ps` |
 
 Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N over the time of four reference periods, stamped at the end of the window. The settling time is the instant, interpolated between two stamps, after which every window stays within 0.1 %. These measurements live in `tools/pllmeasure.py` with their tests in `tests/`. The 20 uA bias enters through one rppd resistor from the corner's supply (`benches/ibias_feed.spice`) in every bench.
+
+## PFD layout
+
+The PFD is drawn by `layout/pfd.py`, which places the kit's PCells one at a time and wires them on a fixed plan. PMOS devices sit in one row under an n-well and NMOS devices in a row below, each input of a gate being one PMOS and NMOS column joined by a poly strip. Strips are wired on Metal2 to Metal3 tracks in three channels (PMOS drains, gates, NMOS drains), and Metal4 spines join a net's channels. The UP half, with the ref buffer, is on the left and the DN half, with the fb buffer, is its mirror on the right, with every device, track and spine at the mirrored place. The reset logic sits between them. Wide devices are split into fingers of at most 2 um so that each row has one height. Build it with `make layout` (it writes `build/gds/pfd.gds`). To redraw the picture below, run `$PYTHON_EXE layout/pfd.py build/gds/pfd.gds doc/pfd_layout.png`.
+
+![PFD layout](doc/pfd_layout.png)
+
+`signoff run signoff/pfd.toml` checks the cell's DRC in the kit's KLayout deck, its LVS against `spice/pfd.spice` and its capacitance extraction, and runs the `offset` bench on the extracted PFD at the three corners. The pump in that bench is still its schematic. Use `signoff extract signoff/pfd.toml pfd` for a quick LVS check while you edit the script.
+
+The table gives the offset bench at each corner (`signoff sim signoff/pfd.toml offset --corner NAME`, with `--schematic` for the schematic columns), with the pump as its schematic in every column. The balance skew is fb minus ref at the PFD pins, and the reset pulse is the mean of the upb low time and the dn high time at the balance.
+
+| Corner | Balance skew, extracted | Balance skew, schematic | Reset pulse, extracted | Reset pulse, schematic | Icp from the slope, extracted |
+|---|---|---|---|---|---|
+| typical | +2.9 ps | -2.4 ps | 338 ps | 301 ps | 39.2 uA |
+| slow_cold | -17.3 ps | -26.7 ps | 534 ps | 461 ps | 26.4 uA |
+| fast_hot | -5.8 ps | -9.6 ps | 249 ps | 227 ps | 49.7 uA |
+
+The row's limit of 40 ps is met at every corner. The offset at slow_cold is about what the pump's mismatch there (5.2 % in the pump bench) gives over a reset pulse of 0.5 ns. The extracted wiring lengthens the reset pulse by 12 to 16 %, so it leaves the 250 to 350 ps budget further at slow_cold and falls just under it at fast_hot. As a check of the bench, 10 fF added to the fb buffer's output in a scratch copy of the extracted netlist delayed the DN flip-flop's output by 24.1 ps against the UP one at a fixed pin skew, and moved the balance skew by -24.9 ps at typical.
 
 ## Run time
 
