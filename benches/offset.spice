@@ -21,13 +21,8 @@ Rhold hold_src hold 1k
 Xpfd ref fb hold upb dn vdd 0 pfd
 Cwupb upb 0 4f
 Cwdn dn 0 4f
-Xcp upb dn out ibias nbias vdd 0 chargepump
+Xcp upb dn out ibias vdd 0 chargepump
 
-* VCO bias load, four units of the nbias contract
-XMvco1 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco2 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco3 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
-XMvco4 vdd nbias 0 0 sg13_lv_nmos w=2u l=1u
 
 * output held at the lock voltage, its current counted per period
 Vout out 0 0.6
