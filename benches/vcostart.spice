@@ -23,11 +23,10 @@ Cload out 0 10f
 .control
 set num_threads=1
 save vdd out xdut.rb xdut.kick
-set ramp = 100n
 set tstop = 1200n
 
 * run the ramp and the settling
-echo "ramping the supply to {vdd} in 100 ns"
+echo "ramping the supply in 100 ns"
 tran 0.1n $tstop 0 20p uic
 
 * take the final reference level from the last 100 ns and check that it has stopped moving
