@@ -1,7 +1,4 @@
-PFD and charge pump at the typical corner
-.include build/unit/header_typical.spice
-.include spice/pfd.spice
-.include spice/chargepump.spice
+PFD and charge pump
 
 .param skew=0
 .option method=gear reltol=1e-4

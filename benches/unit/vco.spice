@@ -1,8 +1,4 @@
 * VCO unit testbench
-.include build/unit/header_typical.spice
-.include spice/vco.spice
-.include spice/divcell.spice
-.include spice/clkbuf.spice
 
 .param vc=0.6 rg=0 code=0 hold=0 rctl=1k itest=0 latch=0
 
