@@ -61,9 +61,10 @@ Results
 
 The figures below are from the block bench ``benches/unit/vco.spice`` on the VCO's real
 load (the first divider cell, its retiming inverter and the output buffer into 50 fF),
-schematic with estimated wire loads. You run it at typical with ``make unit``. For the
-other corners, the bench was run with its header replaced by the corner's models,
-supply and temperature.
+schematic with estimated wire loads. These figures were made with the bench's own model
+header for each corner's models, supply and temperature. You now run it with
+``signoff sim benches/blocks.toml vco --corner NAME`` (typical, slow_cold, fast_hot or a
+crossing), and at typical with ``make unit``.
 
 .. list-table:: Frequency at the hold level in MHz (change against typical)
    :header-rows: 1
