@@ -166,13 +166,15 @@ Benches and CI time
 
 - The VCO tuning runs are loaded by the first divider cell and the output buffer, their
   real load. The division_ratio row alone runs the whole divider.
-- lock runs 0.8 us of closed loop from the 10 mV start for ``settle_us``. In parallel, a
-  second run starts at the locked vctrl found to 0.2 mV from the VCO's tuning on the
-  whole divider, with the first reference edge on the first fb edge, and runs 0.6 us.
-  ``static_phase_offset_ps``, ``power_mw`` and ``vctrl_ripple_mv`` come from its last four
-  reference periods and ``offset_drift_ps`` from the change over its last eight. A residual
-  error δ on C1 leaves a standing phase error of about δ/(Icp·R)·Tref (40 ps per mV) that
-  decays with R·C1, so the drift figure shows whether the start was close enough.
+- lock first runs 0.3 us of closed loop from the VCO's tuned lock voltage and takes the
+  mean vctrl over its last two reference periods as the loop's own locked value, because
+  the pump's pulses move it a few mV off the VCO's static tuning (5.8 mV with the first
+  pump). It then runs, side by side, 0.8 us from 10 mV above that value for ``settle_us``,
+  and 0.5 us from that value for ``static_phase_offset_ps``, ``power_mw`` and
+  ``vctrl_ripple_mv`` over the last four reference periods, with ``offset_drift_ps`` over
+  the last eight. A residual error δ on C1 leaves a standing phase error of about
+  δ/(Icp·R)·Tref (40 ps per mV) that decays with R·C1, so the drift figure shows whether
+  the start was close enough.
 - acquire runs 1.7 us from the release, and its hold starts at the hold circuit's own level.
 - The VCO's reference gets a start-up deck at every corner.
 - Every bench runs at every corner. The whole ``.ci/run`` must fit 60 minutes on 8 cores,
