@@ -19,3 +19,12 @@ self-heating network and gives ``dt`` its thermal resistance to ambient. The lar
 resistor power in the macro is a few tens of uW, so the resistors' values do not change
 measurably. With it the scan converges at all 32 codes with or without the ``.nodeset``,
 and the ``.nodeset`` was removed from the benches.
+
+Once the pump was drawn, the same failure came back at slow_cold in the lock bench's tuning
+run on the whole divider ("trouble with node vctrl") and in the acquire run ("trouble with
+node ibias"). The extracted pump's resistor comes from the layout without ``sw_et=1``, and
+the VCO's new threshold reference adds a self-biased loop whose zero-current state the
+iteration can wander into. Both decks converged with ``rshunt=1e10`` in the simulator
+options, which puts 10 GOhm from every node to ground, so every configuration now carries
+it. Its current is under 0.1 nA at any node, well below the hold switches' leakage into
+vctrl (a few nA at fast_hot), so it changes no figure measurably.
