@@ -30,9 +30,10 @@ test-logic: $(BUILD)/band_select_tb.vvp
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/band_select_tb.log
 
 # the drawn blocks' configurations run beside the core's, whose closed loops set the time
+# They run one job at a time because two fault builds at once race in the kit's PCell library.
 signoff: rtl layout
-	signoff run signoff/pfd.toml > $(BUILD)/signoff_pfd.log 2>&1 & \
-	signoff run signoff/chargepump.toml > $(BUILD)/signoff_chargepump.log 2>&1 & \
+	signoff run signoff/pfd.toml -j 1 > $(BUILD)/signoff_pfd.log 2>&1 & \
+	signoff run signoff/chargepump.toml -j 1 > $(BUILD)/signoff_chargepump.log 2>&1 & \
 	signoff run $(CONFIG) | tee $(BUILD)/signoff_merpace.log; wait
 	@for name in pfd chargepump; do echo "== signoff/$$name.toml"; cat $(BUILD)/signoff_$$name.log; done
 	@echo "Open items (signoff/pending):"
