@@ -31,10 +31,12 @@ test-logic: $(BUILD)/band_select_tb.vvp
 
 # the drawn blocks' configurations run beside the core's, whose closed loops set the time
 # They run one job at a time because two fault builds at once race in the kit's PCell library.
+# The core's nine closed loops must all start at once, so it asks for more jobs than cores; its
+# sweeps run at a lower priority beside them.
 signoff: rtl layout
 	signoff run signoff/pfd.toml -j 1 > $(BUILD)/signoff_pfd.log 2>&1 & \
 	signoff run signoff/chargepump.toml -j 1 > $(BUILD)/signoff_chargepump.log 2>&1 & \
-	signoff run $(CONFIG) | tee $(BUILD)/signoff_merpace.log; wait
+	signoff run $(CONFIG) -j 12 | tee $(BUILD)/signoff_merpace.log; wait
 	@for name in pfd chargepump; do echo "== signoff/$$name.toml"; cat $(BUILD)/signoff_$$name.log; done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
