@@ -20,30 +20,31 @@ PLAN = {
 RESULT = re.compile(r"^(\w+) (\w+): (.*)$", re.M)
 
 
-def run_bench(bench):
-    """Run one bench at its crossings in turn; signoff keeps one run folder a bench."""
-    rows = []
-    for corner in PLAN[bench]:
-        print(f"running {bench} at {corner}", flush=True)
-        result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                                capture_output=True, text=True)
-        log = os.path.join(ROOT, "build", "crossings", f"{bench}_{corner}.log")
-        with open(log, "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        found = [m for m in RESULT.finditer(result.stdout) if m.group(1) == bench and m.group(2) == corner]
-        if result.returncode != 0 or not found:
-            rows.append((bench, corner, f"failed, see {os.path.relpath(log, ROOT)}"))
-        else:
-            rows.append((bench, corner, found[-1].group(3)))
-        print(f"  {bench} at {corner}: {rows[-1][2]}", flush=True)
-    return rows
+def run_one(job):
+    """Run one bench at one crossing in its own folder."""
+    bench, corner = job
+    print(f"running {bench} at {corner}", flush=True)
+    folder = os.path.join(ROOT, "build", "crossings", f"{bench}_{corner}")
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder], cwd=ROOT,
+                            capture_output=True, text=True)
+    log = folder + ".log"
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    found = [m for m in RESULT.finditer(result.stdout) if m.group(1) == bench and m.group(2) == corner]
+    if result.returncode != 0 or not found:
+        row = (bench, corner, f"failed, see {os.path.relpath(log, ROOT)}")
+    else:
+        row = (bench, corner, found[-1].group(3))
+    print(f"  {bench} at {corner}: {row[2]}", flush=True)
+    return row
 
 
 def main():
     os.makedirs(os.path.join(ROOT, "build", "crossings"), exist_ok=True)
     benches = sys.argv[1:] or list(PLAN)
-    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
-        results = [row for rows in pool.map(run_bench, benches) for row in rows]
+    jobs = [(bench, corner) for bench in benches for corner in PLAN[bench]]
+    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 2)) as pool:
+        results = list(pool.map(run_one, jobs))
     table = ["| Bench | Crossing | Figures |", "|---|---|---|"]
     table += [f"| {bench} | {corner} | {figures} |" for bench, corner, figures in results]
     path = os.path.join(ROOT, "build", "crossings", "crossings.md")
