@@ -23,11 +23,39 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-RESULTS_INTRO
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit b4780ca, which has the same circuits, benches and configurations as this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model and the logic's benches are not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | From | Status |
+|---|---|---|---|---|---|---|
+| loop_typical, loop_corners: frequency error after acquisition, N = 48 | at most 0.1 % | 0.030 % | 0.004 % | 0.047 % | extracted PFD and pump | met |
+| acquisition | at most 1.5 us | | | | model | not built |
+| lock: settling from 10 mV above lock | at most 0.6 us | 0.230 us | 0.371 us | 0.239 us | extracted PFD and pump | met |
+| static_phase_offset | at most 40 ps | 122.8 ps | 298.3 ps | 98.2 ps | extracted PFD and pump | not met |
+| vctrl_ripple (own row) | at most 10 mV | 75.2 mV | 48.4 mV | 96.4 mV | extracted PFD and pump | not met |
+| coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 160.5 mV | no figure | 144.0 mV | schematic | not met |
+| pump_mismatch: worst of 20 samples | at most 8 % | 2.99 % | 5.07 % | 3.30 % | extracted pump | met |
+| phase_margin | at least 50 deg | | | | model | not built |
+| power in lock at 960 MHz | at most 1.6 mW | 0.873 mW | | | extracted PFD and pump | met |
+| model_agreement | at most 20 % | | | | model | not built |
+| jitter (stretch), .noise estimate | at most 0.5 ps | 1.99 ps | 1.70 ps | 1.80 ps | schematic, estimate | not met, gates nothing |
+| logic rows (search, bench, reset, slack, violations) | | | | | RTL, flow | not built |
+| division_ratio (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
+| band_search_release (own row) | 0 failures | 0 | 2 | 0 | schematic | not met |
+| latched_start (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
+| drift_coverage (own row, tt and 1.2 V) | at least 0 mV | 17.8 mV | | | schematic | met |
+| reference_startup (own row) | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic | met |
+| pfd.toml: static_phase_offset at the balance of UP and DN charge | at most 40 ps | 74.9 to 226.3 ps over the corners, worst at slow_cold | | | extracted PFD and pump | not met |
+| chargepump.toml: pump_mismatch, DRC, LVS, faults | | 2 of 2 rows, both faults caught | | | extracted pump | SIGNOFF PASS |
 
-RESULTS_NOTES
+At slow_cold the high range reaches 1133 MHz at code 15 and the hold level, so the search ends in error for N = 62 and 63 and that corner has no coverage figure. The searched code for N = 48 is 3 at typical, 6 at slow_cold and 1 at fast_hot, and the loop's own locked control voltage is 0.568, 0.602 and 0.639 V, with Kvco/f of 0.53, 0.36 and 0.59 /V there. The hold level is 0.593, 0.593 and 0.604 V. Icp is 39.9, 28.5 and 52.8 uA (calibration). The static phase offset and the ripple come from the pump: its DN mirror takes its channel charge from its cascode node, so the DN side delivers too little charge inside a reference period and the loop holds a standing skew of about 100 to 300 ps (`doc/notes/pump-ripple-channel-charge.rst`). The offset drift over the last eight reference periods of the locked run is 16, 60 and 19 ps, so the run has not fully settled either, mostly at slow_cold.
+
+![Lock at typical](doc/lock_typical.png)
+
+The plot shows the lock bench at typical from the clean-clone run (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the loop's own locked control voltage.
+
+![Acquisition at slow_cold](doc/acquire_slow_cold.png)
+
+The acquire bench at slow_cold in the same run: the loop settles within 0.1 % 0.71 us after the release.
 
 ## Sign-off
 
@@ -79,11 +107,31 @@ Each drawn cell has its own configuration of kind analog. `signoff run signoff/p
 
 ## Crossings
 
-CROSSINGS
+`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck, the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Only the pump deck has run to completion so far (schematic, worst of its nominal sample, outside CI on 2026-12-23):
+
+| Crossing | Icp | Mismatch | UP headroom (1 % drop) |
+|---|---|---|---|
+| ss, 1.08 V, -40 C, passives typical | 31.1 uA | 3.04 % | 351 mV |
+| ff, 1.08 V, 105 C | 37.3 uA | 4.22 % | 350 mV |
+| ss, 1.08 V, -40 C, res and cap bcs | 34.2 uA | 3.11 % | 351 mV |
+| ff, 1.32 V, 105 C, res and cap wcs | 44.5 uA | 2.39 % | 470 mV |
+
+The VCO block bench (`signoff sim benches/blocks.toml vco --corner NAME`, schematic, same day) gives, at three of its crossings, a hold level of 0.600 V (ss, 1.08 V, -40 C), 0.608 V (ss with res and cap bcs) and 0.519 V (ff, 1.08 V, 105 C), Thevenin resistances of 8.7, 8.1 and 9.4 kOhm, and 604, 660 and 551 MHz at code 0 of the low range (609 MHz at typical). The hold at ff, 1.08 V and 105 C is 81 mV below 0.6 V, outside the ±25 mV that the plan revision sets at the CI corners. The run at ff with res and cap wcs failed and is not measured yet.
+
+The first attempt at the other benches ran beside other simulations at the lowest priority and hit the 30-minute time-out (the block benches now have two hours). The PFD block bench then stopped on a measure of the old nbias load, which the pump no longer has. The PFD, divider and lock crossings are not measured, and they stand in `signoff/pending`.
 
 ## Run time
 
-RUNTIME
+Measured in the clean-clone run above on 8 cores: 48 min 12 s of wall time and 374 CPU minutes (user and system time of the whole `.ci/run`), with every bench and corner running. That is within the 60 minutes that CI allows for this, but not the 30 minutes aimed at, and about 1.6 times the CPU that a machine with two cores could give in the same time. The core's configuration asks for 12 jobs so that its nine closed loops start at once, and the sweeps of calibration and drift run their ngspice processes at a lower priority beside them. The PFD's and the pump's configurations run beside the core's, one job each.
+
+| Bench at typical, in the clean-clone run | Wall time | Of which |
+|---|---|---|
+| lock | about 44 min | 4 trial codes 72 s, 3 tuning runs 147 s, pre-run and 0.3 us finding run 469 s, then 0.8 us settling (1190 s with its pre-run) beside the 0.5 us locked run (889 s) |
+| acquire | about 44 min | 4 trial codes 70 s, 1.85 us of closed loop 2566 s |
+| calibration, drift | the rest of the run | niced sweeps, 4 ngspice processes each |
+| `signoff/pfd.toml`, `signoff/chargepump.toml` | 450 s and 41 s of spec, with DRC, LVS and extraction in under a minute | |
+
+Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s for the acquire run at typical, outside CI). A 36 ns VCO run on the whole divider took about 50 s; on the first divider cell it takes 10 to 13 s.
 
 ## Budgets that the design still contradicts
 
