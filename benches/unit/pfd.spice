@@ -75,7 +75,6 @@ foreach s -200p -50p 0 50p 200p
     meas tran fb_in when v(fb)=half rise=1 from=155n
     meas tran fb_clk when v(xpfd.fb_clk)=half rise=1 from=155n
     meas tran supply avg i(vdd) from=135n to=185n
-    meas tran vco_load avg from=135n to=185n
     let const.upb_width = (upb_rise - upb_fall)*1e12
     let const.dn_width = (dn_fall - dn_rise)*1e12
     let const.skew_on = (dn_rise - upb_fall)*1e12

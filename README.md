@@ -118,7 +118,7 @@ Each drawn cell has its own configuration of kind analog. `signoff run signoff/p
 
 The VCO block bench (`signoff sim benches/blocks.toml vco --corner NAME`, schematic, same day) gives, at three of its crossings, a hold level of 0.600 V (ss, 1.08 V, -40 C), 0.608 V (ss with res and cap bcs) and 0.519 V (ff, 1.08 V, 105 C), Thevenin resistances of 8.7, 8.1 and 9.4 kOhm, and 604, 660 and 551 MHz at code 0 of the low range (609 MHz at typical). The hold at ff, 1.08 V and 105 C is 81 mV below 0.6 V, outside the ±25 mV that the plan revision sets at the CI corners. The run at ff with res and cap wcs failed and is not measured yet.
 
-The first attempt at the other benches ran beside other simulations at the lowest priority and hit the 30-minute time-out (the block benches now have two hours). The PFD block bench then stopped on a measure of the old nbias load, which the pump no longer has. The PFD, divider and lock crossings are not measured, and they stand in `signoff/pending`.
+The first attempt at the other benches ran beside other simulations at the lowest priority and hit the 30-minute time-out (the block benches now have two hours). The PFD block bench then stopped on a leftover measure of the old nbias load, which is now removed but not run again. The PFD, divider and lock crossings are not measured, and they stand in `signoff/pending`.
 
 ## Run time
 
