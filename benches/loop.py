@@ -18,7 +18,7 @@ TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_US = 0.8
 LOCKED_US = 0.5
 FIND_US = 0.3
-ACQUIRE_US = 1.7
+ACQUIRE_US = 1.2
 PRERUN_NS = 80
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
 RING_KICK = ".ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={vdd}"
@@ -119,7 +119,7 @@ def closed_loop(env, name, code, vstart, run_s, current=False):
 
 def lock(env):
     vdd, work = env["vdd"], env["dir"]
-    code, table = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
+    code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
     vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)

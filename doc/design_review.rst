@@ -213,8 +213,9 @@ acquire waveforms. These are its findings and where each is covered now.
        three full corners would not fit its 120 minutes.
      - serious
      - The VCO tuning runs are loaded by the first divider cell and the buffer, the lock
-       row runs 0.8 us, the offset, power and ripple come from a separate 0.6 us run from
-       the locked state, and acquire runs 1.7 us.
+       row runs 0.8 us, the offset, power and ripple come from a separate 0.5 us run from
+       the locked state, and acquire runs 1.2 us (1.7 us until the slow_cold run showed it
+       settled 0.71 us after the release).
      - the CI run time recorded in the README
    * - L6
      - The pump's nbias sits 25 mV above the VCO block bench's own diode, so the core runs

@@ -43,7 +43,8 @@ def main():
     os.makedirs(os.path.join(ROOT, "build", "crossings"), exist_ok=True)
     benches = sys.argv[1:] or list(PLAN)
     jobs = [(bench, corner) for bench in benches for corner in PLAN[bench]]
-    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 2)) as pool:
+    cores = len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=min(len(jobs), cores)) as pool:
         results = list(pool.map(run_one, jobs))
     table = ["| Bench | Crossing | Figures |", "|---|---|---|"]
     table += [f"| {bench} | {corner} | {figures} |" for bench, corner, figures in results]
