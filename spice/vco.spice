@@ -88,11 +88,11 @@ Xstage4 a3 b3 a4 b4 vr vss vco_stage
 
 * level shifter
 * series input PMOS weakens the pull-up while the ring node is high
-XMlsan x a4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMlsap x a4 sx vdd sg13_lv_pmos w=2u l=0.13u
+XMlsan x a4 vss vss sg13_lv_nmos w=2.5u l=0.13u        ; wins at 0.56 V of ring swing on 1.32 V, ff and 105 C
+XMlsap x a4 sx vdd sg13_lv_pmos w=1u l=0.13u          ; ring load kept at 3.5 um of gate with XMlsan
 XMlsax sx y vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMlsbn y b4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMlsbp y b4 sy vdd sg13_lv_pmos w=2u l=0.13u
+XMlsbn y b4 vss vss sg13_lv_nmos w=2.5u l=0.13u
+XMlsbp y b4 sy vdd sg13_lv_pmos w=1u l=0.13u
 XMlsbx sy x vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * output inverter and its dummy
