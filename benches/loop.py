@@ -121,7 +121,7 @@ def lock(env):
     vdd, work = env["vdd"], env["dir"]
     code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
-    vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
+    vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune", divider=False)
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
 
     # find the loop's own locked vctrl, which the pump's pulses move off the VCO's static tuning
