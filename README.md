@@ -107,18 +107,26 @@ Each drawn cell has its own configuration of kind analog. `signoff run signoff/p
 
 ## Crossings
 
-`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck, the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Only the pump deck has run to completion so far (schematic, worst of its nominal sample, outside CI on 2026-12-23):
+`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck and the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Every figure below is from the schematic, outside CI, on 2026-12-23. The pump deck ran on commit b4780ca's netlist, and the PFD, divider and lock runs on commit 470cfdc's. The VCO's three device crossings ran on b4780ca's netlist and its fourth on the level shifter of `doc/notes/vco-level-shifter-low-swing.rst`.
 
-| Crossing | Icp | Mismatch | UP headroom (1 % drop) |
-|---|---|---|---|
-| ss, 1.08 V, -40 C, passives typical | 31.1 uA | 3.04 % | 351 mV |
-| ff, 1.08 V, 105 C | 37.3 uA | 4.22 % | 350 mV |
-| ss, 1.08 V, -40 C, res and cap bcs | 34.2 uA | 3.11 % | 351 mV |
-| ff, 1.32 V, 105 C, res and cap wcs | 44.5 uA | 2.39 % | 470 mV |
+| Crossing | ss, 1.08 V, -40 C | ff, 1.08 V, 105 C | ss, 1.08 V, -40 C, res and cap bcs | ff, 1.32 V, 105 C, res and cap wcs |
+|---|---|---|---|---|
+| pump: Icp, worst mismatch of the nominal sample | 31.1 uA, 3.04 % | 37.3 uA, 4.22 % | 34.2 uA, 3.11 % | 44.5 uA, 2.39 % |
+| pump: UP headroom (1 % drop) | 351 mV | 350 mV | 351 mV | 470 mV |
+| PFD with the pump: reset pulse (UP, DN) | 460, 457 ps | 310, 312 ps | 460, 457 ps | 225, 227 ps |
+| PFD: switch skew at turn-on and turn-off | -4.1, -7.2 ps | 1.5, 3.1 ps | -4.1, -7.2 ps | 2.3, 3.7 ps |
+| PFD: static offset at the balance of charge | 5.0 ps | 7.7 ps | 6.1 ps | 0.2 ps |
+| divider: ratios 32, 33, 34, 36, 40, 47, 48 and 63 at 1.26 and 2 GHz | all exact | all exact | all exact | all exact |
+| VCO: hold level | 0.600 V | 0.519 V | 0.608 V | 0.581 V |
+| VCO: code 0 of the low range at the hold | 604 MHz | 551 MHz | 660 MHz | 539 MHz |
+| VCO: code 15 of the high range at the hold | | | | 1255 MHz |
 
-The VCO block bench (`signoff sim benches/blocks.toml vco --corner NAME`, schematic, same day) gives, at three of its crossings, a hold level of 0.600 V (ss, 1.08 V, -40 C), 0.608 V (ss with res and cap bcs) and 0.519 V (ff, 1.08 V, 105 C), Thevenin resistances of 8.7, 8.1 and 9.4 kOhm, and 604, 660 and 551 MHz at code 0 of the low range (609 MHz at typical). The hold at ff, 1.08 V and 105 C is 81 mV below 0.6 V, outside the ±25 mV that the plan revision sets at the CI corners. The run at ff with res and cap wcs failed and is not measured yet.
+Every block works at every device crossing. Two cases missed there:
 
-The first attempt at the other benches ran beside other simulations at the lowest priority and hit the 30-minute time-out (the block benches now have two hours). The PFD block bench then stopped on a leftover measure of the old nbias load, which is now removed but not run again. The PFD, divider and lock crossings are not measured, and they stand in `signoff/pending`.
+- At ff, 1.32 V, 105 C with res and cap wcs, the VCO's level shifter stopped toggling once the ring's swing fell below about 0.59 V, which happens at code 0 of the low range. It is mended (`doc/notes/vco-level-shifter-low-swing.rst`), and the run above is the mended VCO. The case can't be kept as a row, because the configuration's corners are locked, so it stays a crossing run.
+- At ff, 1.08 V and 105 C the VCO's hold level is 0.519 V, 81 mV below 0.6 V and outside the ±25 mV that the plan revision sets at the CI corners. Coverage was not run at the crossings, so its effect on the search is not measured. It is listed in `signoff/pending`.
+
+The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a static phase offset of 25.5 ps and 89.4 mV of ripple, at code 0 with Kvco/f of 0.52 /V. At rsil wcs and 105 C its closed loop does not start: the operating point of the core with its whole divider fails ("trouble with node ibias"), while the same VCO on its first divider cell converges, and a nodeset on ibias or more gmin and source steps did not help. That crossing is listed in `signoff/pending`.
 
 ## Run time
 
