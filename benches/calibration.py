@@ -110,7 +110,7 @@ def startup_check(env):
     """Start from the common-mode latch at codes 0 and 15 of both ranges; returns the number that fail.
 
     The ring nodes are held latched while the operating point is found, so the bias is up and only the
-    keepers can start the ring.
+    keepers, helped by the skew devices, can start the ring.
     """
     points = [{"code": c, "range": r, "vctrl": 0.6} for r in (0, 1) for c in (0, 15)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -3,12 +3,13 @@ VCO period jitter at 960 MHz
 * This is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 * A transient of the whole VCO gives the operating point at 960 MHz, and .noise on a frozen copy of one ring stage
 * and on the bank gate pd gives the noise, which is converted to time with the measured slope and df/dv(pd).
-* Included: thermal and flicker channel noise of the eight devices of one ring stage at its output crossing, and
+* Included: thermal and flicker channel noise of the ten devices of one ring stage at its output crossing, and
 * the noise at pd from the threshold reference, the reference diode, the V-to-I devices and rppd and the band switches.
 * Not included: the bank's own drain noise into vr, the level shifter and output inverter, supply noise, the vctrl
 * feed (the loop filter's noise is the PLL's), noise below 100 kHz, and flicker correlation between transitions.
 .param code=0 vc=0.6
 .param vr_cross=0.8 a1_cross=0 b1_cross=0.8 a2_cross=0.4 b2_cross=0.4 a3_cross=0.8 b3_cross=0
+.param a4_cross=0 b4_cross=0.8
 
 Vdd vdd 0 {vdd}
 
@@ -47,10 +48,12 @@ Vholda a2c 0 {a2_cross} ac 1
 Vholdb b2c 0 {b2_cross} ac 1 180
 Vnexta a3c 0 {a3_cross}
 Vnextb b3c 0 {b3_cross}
+Vskewa a4c 0 {a4_cross}
+Vskewb b4c 0 {b4_cross}
 Hcurrenta ia 0 Vholda 1
 Hcurrentb ib 0 Vholdb 1
-Xcopy a1c b1c a2c b2c rc 0 vco_stage
-Xnext a2c b2c a3c b3c rc 0 vco_stage
+Xcopy a1c b1c a4c b4c a2c b2c rc 0 vco_stage
+Xnext a2c b2c b1c a1c a3c b3c rc 0 vco_stage
 Cwa2 a2c 0 5f
 Cwb2 b2c 0 5f
 
@@ -58,7 +61,7 @@ Cwb2 b2c 0 5f
 
 .control
 set num_threads=1
-save xdut.a1 xdut.b1 xdut.a2 xdut.b2 xdut.a3 xdut.b3 xdut.vr xdut.pd
+save xdut.a1 xdut.b1 xdut.a2 xdut.b2 xdut.a3 xdut.b3 xdut.a4 xdut.b4 xdut.vr xdut.pd
 set tstop = 14n
 set tfrom = 5n
 
@@ -87,6 +90,8 @@ let a2_cross = 0
 let b2_cross = 0
 let a3_cross = 0
 let b3_cross = 0
+let a4_cross = 0
+let b4_cross = 0
 let kpd = 0
 let cnode = 0
 let inet = 0
@@ -159,6 +164,8 @@ while step lt 8
       meas tran mb2 find v(xdut.b2) at=$&t2 > /dev/null
       meas tran ma3 find v(xdut.a3) at=$&t2 > /dev/null
       meas tran mb3 find v(xdut.b3) at=$&t2 > /dev/null
+      meas tran ma4 find v(xdut.a4) at=$&t2 > /dev/null
+      meas tran mb4 find v(xdut.b4) at=$&t2 > /dev/null
       let slope = mslope
       let vr_cross = mvr
       let a1_cross = ma1
@@ -167,6 +174,8 @@ while step lt 8
       let b2_cross = mb2
       let a3_cross = ma3
       let b3_cross = mb3
+      let a4_cross = ma4
+      let b4_cross = mb4
     end
     if step eq 7
       let kpd = (f - ffinal)/(vpd - pdfinal)
@@ -191,6 +200,8 @@ alterparam a2_cross = $&a2_cross
 alterparam b2_cross = $&b2_cross
 alterparam a3_cross = $&a3_cross
 alterparam b3_cross = $&b3_cross
+alterparam a4_cross = $&a4_cross
+alterparam b4_cross = $&b4_cross
 reset
 
 * measure the output node capacitance with the outputs driven apart

@@ -2,7 +2,9 @@ VCO
 ===
 
 The VCO is a pseudo-differential current-starved ring of four stages (``vco_stage``) with
-cross-coupled keepers. Its supply node ``vr`` is fed by a PMOS bank that mirrors the
+cross-coupled keepers. Each stage also has a skew PMOS beside each driver PMOS, driven from
+the opposite output of the stage two back, so that every rising edge starts one stage delay
+early. Its supply node ``vr`` is fed by a PMOS bank that mirrors the
 reference diode at ``pd``. The diode sums a fixed current from the VCO's own threshold
 reference and a degenerated V-to-I from ``vctrl``, and the 4-bit binary bank and the range
 pin multiply that sum, so Kvco is proportional to the frequency. A level shifter and an
@@ -61,10 +63,10 @@ Results
 
 The figures below are from the block bench ``benches/unit/vco.spice`` on the VCO's real
 load (the first divider cell, its retiming inverter and the output buffer into 50 fF),
-schematic with estimated wire loads. These figures were made with the bench's own model
-header for each corner's models, supply and temperature. You now run it with
-``signoff sim benches/blocks.toml vco --corner NAME`` (typical, slow_cold, fast_hot or a
-crossing), and at typical with ``make unit``.
+schematic with estimated wire loads, run with
+``signoff sim benches/blocks.toml vco --corner NAME`` at each corner. You can also run it
+at a crossing, and at typical with ``make unit``. The bench took 7 to 8 minutes of CPU time
+a corner.
 
 .. list-table:: Frequency at the hold level in MHz (change against typical)
    :header-rows: 1
@@ -76,164 +78,164 @@ crossing), and at typical with ``make unit``.
      - fast_hot
    * - 0
      - 0
-     - 609
-     - 556 (-8.7 %)
-     - 656 (+7.7 %)
+     - 542
+     - 486 (-10.3 %)
+     - 599 (+10.7 %)
    * - 0
      - 1
-     - 643
-     - 588 (-8.7 %)
-     - 690 (+7.2 %)
+     - 578
+     - 519 (-10.2 %)
+     - 637 (+10.2 %)
    * - 0
      - 2
-     - 677
-     - 618 (-8.7 %)
-     - 724 (+6.9 %)
+     - 614
+     - 552 (-10.1 %)
+     - 675 (+9.9 %)
    * - 0
      - 3
-     - 710
-     - 647 (-8.8 %)
-     - 757 (+6.8 %)
+     - 649
+     - 584 (-10.0 %)
+     - 711 (+9.6 %)
    * - 0
      - 4
-     - 741
-     - 676 (-8.8 %)
-     - 790 (+6.5 %)
+     - 683
+     - 615 (-9.9 %)
+     - 746 (+9.3 %)
    * - 0
      - 5
-     - 773
-     - 704 (-8.9 %)
-     - 822 (+6.4 %)
+     - 716
+     - 646 (-9.9 %)
+     - 782 (+9.1 %)
    * - 0
      - 6
-     - 803
-     - 730 (-9.0 %)
-     - 854 (+6.3 %)
+     - 749
+     - 675 (-9.9 %)
+     - 816 (+8.9 %)
    * - 0
      - 7
-     - 833
-     - 757 (-9.1 %)
-     - 885 (+6.2 %)
+     - 781
+     - 705 (-9.8 %)
+     - 850 (+8.7 %)
    * - 0
      - 8
-     - 862
-     - 782 (-9.3 %)
-     - 914 (+6.1 %)
+     - 813
+     - 733 (-9.8 %)
+     - 882 (+8.5 %)
    * - 0
      - 9
-     - 890
-     - 807 (-9.4 %)
-     - 944 (+6.0 %)
+     - 844
+     - 761 (-9.8 %)
+     - 915 (+8.4 %)
    * - 0
      - 10
-     - 918
-     - 831 (-9.5 %)
-     - 973 (+5.9 %)
+     - 874
+     - 789 (-9.8 %)
+     - 947 (+8.2 %)
    * - 0
      - 11
-     - 946
-     - 854 (-9.7 %)
-     - 1002 (+5.9 %)
+     - 904
+     - 816 (-9.8 %)
+     - 978 (+8.1 %)
    * - 0
      - 12
-     - 973
-     - 876 (-9.9 %)
-     - 1029 (+5.8 %)
+     - 934
+     - 843 (-9.8 %)
+     - 1009 (+8.0 %)
    * - 0
      - 13
-     - 999
-     - 898 (-10.1 %)
-     - 1057 (+5.8 %)
+     - 963
+     - 869 (-9.8 %)
+     - 1039 (+7.9 %)
    * - 0
      - 14
-     - 1025
-     - 919 (-10.3 %)
-     - 1084 (+5.8 %)
+     - 992
+     - 894 (-9.8 %)
+     - 1069 (+7.8 %)
    * - 0
      - 15
-     - 1050
-     - 940 (-10.5 %)
-     - 1111 (+5.8 %)
+     - 1020
+     - 919 (-9.8 %)
+     - 1099 (+7.8 %)
    * - 1
      - 0
-     - 841
-     - 756 (-10.1 %)
-     - 893 (+6.2 %)
+     - 762
+     - 681 (-10.7 %)
+     - 829 (+8.8 %)
    * - 1
      - 1
-     - 886
-     - 795 (-10.3 %)
-     - 940 (+6.1 %)
+     - 812
+     - 726 (-10.6 %)
+     - 882 (+8.6 %)
    * - 1
      - 2
-     - 930
-     - 831 (-10.7 %)
-     - 986 (+6.0 %)
+     - 860
+     - 769 (-10.6 %)
+     - 932 (+8.4 %)
    * - 1
      - 3
-     - 972
-     - 866 (-11.0 %)
-     - 1030 (+5.9 %)
+     - 907
+     - 811 (-10.6 %)
+     - 982 (+8.2 %)
    * - 1
      - 4
-     - 1013
-     - 898 (-11.4 %)
-     - 1072 (+5.8 %)
+     - 953
+     - 852 (-10.6 %)
+     - 1029 (+8.0 %)
    * - 1
      - 5
-     - 1053
-     - 929 (-11.8 %)
-     - 1115 (+5.9 %)
+     - 998
+     - 892 (-10.7 %)
+     - 1077 (+7.9 %)
    * - 1
      - 6
-     - 1091
-     - 957 (-12.3 %)
-     - 1155 (+5.8 %)
+     - 1042
+     - 930 (-10.7 %)
+     - 1123 (+7.7 %)
    * - 1
      - 7
-     - 1129
-     - 983 (-12.9 %)
-     - 1195 (+5.9 %)
+     - 1085
+     - 967 (-10.8 %)
+     - 1168 (+7.7 %)
    * - 1
      - 8
-     - 1165
-     - 1008 (-13.5 %)
-     - 1233 (+5.8 %)
+     - 1127
+     - 1003 (-11.0 %)
+     - 1211 (+7.5 %)
    * - 1
      - 9
-     - 1200
-     - 1030 (-14.1 %)
-     - 1271 (+5.9 %)
+     - 1168
+     - 1038 (-11.1 %)
+     - 1254 (+7.4 %)
    * - 1
      - 10
-     - 1235
-     - 1051 (-14.9 %)
-     - 1308 (+5.9 %)
+     - 1208
+     - 1072 (-11.3 %)
+     - 1296 (+7.3 %)
    * - 1
      - 11
-     - 1268
-     - 1070 (-15.6 %)
-     - 1344 (+6.0 %)
+     - 1247
+     - 1104 (-11.4 %)
+     - 1338 (+7.3 %)
    * - 1
      - 12
-     - 1300
-     - 1088 (-16.3 %)
-     - 1379 (+6.0 %)
+     - 1286
+     - 1136 (-11.7 %)
+     - 1378 (+7.2 %)
    * - 1
      - 13
-     - 1332
-     - 1104 (-17.1 %)
-     - 1414 (+6.1 %)
+     - 1324
+     - 1166 (-11.9 %)
+     - 1419 (+7.2 %)
    * - 1
      - 14
-     - 1363
-     - 1120 (-17.9 %)
-     - 1447 (+6.2 %)
+     - 1361
+     - 1195 (-12.2 %)
+     - 1458 (+7.1 %)
    * - 1
      - 15
-     - 1393
-     - 1133 (-18.6 %)
-     - 1481 (+6.3 %)
+     - 1397
+     - 1222 (-12.5 %)
+     - 1497 (+7.1 %)
 
 .. list-table:: Reference, hold, tuning and power
    :header-rows: 1
@@ -259,25 +261,39 @@ crossing), and at typical with ``make unit``.
      - below 0.01 nA
      - 4.5 / 3.9 nA
    * - Kvco/f at 0.6 V (range 1, code 4)
-     - 0.52 /V
-     - 0.40 /V
-     - 0.59 /V
+     - 0.50 /V
+     - 0.44 /V
+     - 0.56 /V
    * - Kvco/f over 0.4 to 0.8 V, 0.1 V segments
-     - 0.48 to 0.54 /V
-     - 0.34 to 0.42 /V
-     - 0.54 to 0.63 /V
+     - 0.47 to 0.51 /V
+     - 0.42 to 0.44 /V
+     - 0.52 to 0.59 /V
    * - VCO power at 960 MHz, own supply only
      - 0.38 mW
-     - 0.35 mW
-     - 0.44 mW
+     - not reached at code 4
+     - 0.43 mW
    * - Start from the common-mode latch, codes 0 and 15 of both ranges
-     - 3.0 to 6.9 ns
-     - 3.7 to 7.5 ns
-     - 3.4 to 5.5 ns
+     - 5.0 to 9.5 ns
+     - 5.0 to 10.4 ns
+     - 4.7 to 9.1 ns
 
-At tt, 1.2 V and vctrl of 0.6 V, codes 0 and 15 of both ranges move by +1.2 to +2.5 % at
--40 C and by -3.6 to -4.9 % at 105 C against 27 C. The hold level at the crossings is 0.656 V at ss,
-1.32 V and -40 C, and 0.531 V at ff, 1.08 V and 105 C.
+The leakage row was made without the simulator's node shunts. The block configuration puts
+``rshunt=1e10`` on every node, and the shunts of the hold divider's internal nodes then
+draw about 0.44 nA at 0.4 V and 0.97 nA at 0.8 V from vctrl at typical, which the bench
+reports as leakage.
+
+The hold circuit is unchanged since the following figures, but the ring is not, so they
+are from the ring without skew devices. At tt, 1.2 V and vctrl of 0.6 V, codes 0 and 15 of
+both ranges moved by +1.2 to +2.5 % at -40 C and by -3.6 to -4.9 % at 105 C against 27 C.
+The hold level at the crossings is 0.656 V at ss, 1.32 V and -40 C, and 0.531 V at ff,
+1.08 V and 105 C.
+
+The level shifter must switch at the ring's smallest swing, which is 0.55 V at code 0 of
+the low range, vctrl of 0.4 V and fast_hot. Its output duty cycle grows with frequency
+because the rising edges of ``x`` and ``y`` come through two PMOS in series. At the top
+speed (code 15, high range, vctrl at vdd) it is 66 % at 1356 MHz at slow_cold, 61 % at
+1714 MHz at typical and 59 % at 1983 MHz at fast_hot. The divider at slow_cold fails near
+76 %.
 
 The reference start-up deck ``benches/vcostart.spice`` ramps the supply from zero in
 100 ns with every node at zero, and prints ``reference_start_ns``, the last time after the
@@ -293,30 +309,33 @@ run it with ``signoff sim signoff/merpace.toml vcostart --corner typical``.
      - Ring after the start
    * - typical
      - 260 ns
-     - 607 MHz
+     - 541 MHz
    * - slow_cold
      - 374 ns
-     - 555 MHz
+     - 486 MHz
    * - fast_hot
      - 209 ns
-     - 654 MHz
-   * - ss, 1.32 V, -40 C
+     - 599 MHz
+   * - ss, 1.32 V, -40 C (ring without skew devices)
      - 466 ns
      - 593 MHz
-   * - ff, 1.08 V, 105 C
+   * - ff, 1.08 V, 105 C (ring without skew devices)
      - 241 ns
      - 608 MHz
 
 At ss, 1.32 V and -40 C the kick turns on and off a few times while ``ra`` charges, which
-is why the deck runs 1.1 us past the ramp.
+is why the deck runs 1.1 us past the ramp. The crossings were not run again after the skew
+devices were added.
 
 Open items
 ----------
 
-- The high range at slow_cold compresses at the top codes and does not reach N = 61 to
-  63 within 0.77 V (``doc/notes/vco-slow-cold-headroom.rst``). Its fixed-code change is
-  -10 to -19 % against typical, beyond the ±10 % target.
-- Kvco/f is 0.34 to 0.42 /V at slow_cold and up to 0.63 /V at fast_hot, outside 0.45 to
-  0.55 /V (``doc/notes/vco-kvco-spread.rst``).
-- The period jitter estimate of ``benches/jitter.spice`` is 1.99 ps at typical, most of
-  it (1.94 ps) from the reference noise at ``pd``. The row is a stretch row.
+- The fixed-code change against typical is -10.2 to -12.5 % at slow_cold and +7.2 to
+  +10.7 % at fast_hot, beyond the ±10 % target at the ends. The ranges still cover their
+  ratios at every corner (``doc/notes/vco-slow-cold-headroom.rst``).
+- The bank still compresses at the top codes of the high range at slow_cold, where vr sits
+  at 0.94 V. Kvco/f there falls to 0.31 /V over 0.6 to 0.8 V at code 15.
+- Kvco/f at range 1, code 4 is 0.44 /V at slow_cold and up to 0.59 /V at fast_hot,
+  outside 0.45 to 0.55 /V (``doc/notes/vco-kvco-spread.rst``).
+- The period jitter estimate of ``benches/jitter.spice`` is 2.22 ps at typical, most of
+  it (2.14 ps) from the reference noise at ``pd``. The row is a stretch row.

@@ -2,15 +2,20 @@
 
 * one pseudo-differential delay stage
 * Its PMOS bulks sit on vr in their own n-well, so vdd does not reach the ring through body effect.
-.subckt vco_stage ina inb outa outb vr vss
+* Each skew input is the opposite output of the stage two back, which falls one stage delay ahead of the main
+* input. The skew PMOS therefore starts every rising edge early, and the ring reaches 1.26 GHz at ss and -40 C
+* with vr near 0.95 V, which leaves the bank out of deep triode.
+.subckt vco_stage ina inb skewa skewb outa outb vr vss
 XMdrvan outa ina vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMdrvap outa ina vr vr sg13_lv_pmos w=3u l=0.13u
 XMdrvbn outb inb vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMdrvbp outb inb vr vr sg13_lv_pmos w=3u l=0.13u
-XMkeepan outa outb vss vss sg13_lv_nmos w=0.9u l=0.13u     ; 0.6 of the driver, 0.3 stays latched
-XMkeepap outa outb vr vr sg13_lv_pmos w=1.8u l=0.13u
-XMkeepbn outb outa vss vss sg13_lv_nmos w=0.9u l=0.13u
-XMkeepbp outb outa vr vr sg13_lv_pmos w=1.8u l=0.13u
+XMskewap outa skewa vr vr sg13_lv_pmos w=1.5u l=0.13u     ; half the driver PMOS
+XMskewbp outb skewb vr vr sg13_lv_pmos w=1.5u l=0.13u
+XMkeepan outa outb vss vss sg13_lv_nmos w=0.6u l=0.13u     ; 0.4 of the driver, latched without the skew devices
+XMkeepap outa outb vr vr sg13_lv_pmos w=1.2u l=0.13u
+XMkeepbn outb outa vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMkeepbp outb outa vr vr sg13_lv_pmos w=1.2u l=0.13u
 .ends vco_stage
 
 .subckt vco vctrl band0 band1 band2 band3 range hold out vdd vss
@@ -49,7 +54,7 @@ Cwkick kick vss 2f
 * tuning current
 XMfix pd ra vss vss sg13_lv_nmos w=2u l=1u m=3              ; three copies of XMloop, about 15 uA fixed part
 XMtune pd vctrl tune vss sg13_lv_nmos w=2u l=1u             ; narrow, so the slope rises with vctrl and Kvco/f stays flat
-XRtune tune vss vss rppd w=1u l=150u sw_et=1                        ; 39 kohm, sets Kvco/f near 0.5 /V at typical
+XRtune tune vss vss rppd w=1u l=180u sw_et=1                        ; 47 kohm, sets Kvco/f near 0.5 /V at typical
 
 * reference diode, range drops six of sixteen units
 * A current gain of 1.6 gives the 1.37 frequency step of the range pin.
@@ -73,34 +78,36 @@ XMg3p pd band3b g3 vdd sg13_lv_pmos w=4u l=0.13u
 XMg3u g3 band3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * band current bank
-* The base is 12.9 codes, which keeps the bottom step near 5.6 % on the real load while the bank spans 1.7 times.
-XMbase vr pd vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=90       ; 67 gave a 7 % bottom step
+* The base is 11.3 codes, which keeps the bottom step near 6.5 % on the real load while the bank spans 2.3 times.
+XMbase vr pd vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=79       ; 90 put code 0 of the high range at 994 MHz at fast_hot
 XMbit0 vr g0 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=7
 XMbit1 vr g1 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=14
 XMbit2 vr g2 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=28
 XMbit3 vr g3 vdd vdd sg13_lv_pmos w=0.5u l=0.3u m=56
 
-* four stages, the first crossed
-Xstage1 b4 a4 a1 b1 vr vss vco_stage
-Xstage2 a1 b1 a2 b2 vr vss vco_stage
-Xstage3 a2 b2 a3 b3 vr vss vco_stage
-Xstage4 a3 b3 a4 b4 vr vss vco_stage
+* four stages, the first crossed, each skewed from the stage two back
+Xstage1 b4 a4 a3 b3 a1 b1 vr vss vco_stage
+Xstage2 a1 b1 a4 b4 a2 b2 vr vss vco_stage
+Xstage3 a2 b2 b1 a1 a3 b3 vr vss vco_stage
+Xstage4 a3 b3 b2 a2 a4 b4 vr vss vco_stage
 
 * level shifter
-* series input PMOS weakens the pull-up while the ring node is high
-XMlsan x a4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMlsap x a4 sx vdd sg13_lv_pmos w=2u l=0.13u
+* The series input PMOS weakens the pull-up while the ring node is high. The wide NMOS keeps it switching at a ring
+* swing of 0.55 V at ff, 1.32 V and 105 C, where the low range's code 0 runs.
+XMlsan x a4 vss vss sg13_lv_nmos w=3u l=0.13u              ; 1.5 um lost the output at a vr of 0.55 V at fast_hot
+XMlsap x a4 sx vdd sg13_lv_pmos w=1.5u l=0.13u
 XMlsax sx y vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMlsbn y b4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMlsbp y b4 sy vdd sg13_lv_pmos w=2u l=0.13u
+XMlsbn y b4 vss vss sg13_lv_nmos w=3u l=0.13u
+XMlsbp y b4 sy vdd sg13_lv_pmos w=1.5u l=0.13u
 XMlsbx sy x vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * output inverter and its dummy
-* low threshold trims the slow rising edge of y, duty cycle 54 to 60 percent
-XMoutn out y vss vss sg13_lv_nmos w=1.4u l=0.13u
-XMoutp out y vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XMdumn xd x vss vss sg13_lv_nmos w=1.4u l=0.13u
-XMdump xd x vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+* The low threshold trims the slow rising edge of y. Without it the first divider cell gets too short a low phase
+* at the top speed of ss and -40 C.
+XMoutn out y vss vss sg13_lv_nmos w=2u l=0.13u
+XMoutp out y vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMdumn xd x vss vss sg13_lv_nmos w=2u l=0.13u
+XMdump xd x vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * hold level source
 * An NMOS diode carries a mirror of Iref and the divider current, so its voltage rises at ss and cold while vdd falls.

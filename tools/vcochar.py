@@ -13,7 +13,7 @@ RUN_NS = 36.0
 MEASURE_FROM_NS = 16.0
 RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
-# common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers can break
+# common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers and skew devices can break
 RING_LATCHED = (".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={vdd} v(xvco.b2)={vdd} v(xvco.a3)=0 v(xvco.b3)=0 "
                 "v(xvco.a4)={vdd} v(xvco.b4)={vdd} v(xvco.vr)={vdd}")
 

@@ -40,7 +40,7 @@ Cwmod0 mod0 0 5f
 Valign aligns 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 
 * hold the ring for the operating point, with one edge in flight or latched in common mode
-* The latched state sets every pair equal, pairs alternately low and high, and only the keepers can break it.
+* The latched state sets every pair equal, pairs alternately low and high, and only the keepers, helped by the skew devices, can break it.
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd*(1-latch)} v(xvco.a2)={vdd*latch} v(xvco.b2)={vdd*latch}
 + v(xvco.a3)=0 v(xvco.b3)={vdd*(1-latch)} v(xvco.a4)={vdd*latch} v(xvco.b4)={vdd*latch}
 + v(xvco.vr)={vdd*latch + 0.8*(1-latch)}

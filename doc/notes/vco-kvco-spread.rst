@@ -15,3 +15,8 @@ its slope closer to 1/R, narrowed the spread only from 0.37 to 0.57 /V to 0.35 t
 
 Fix: not made in this cut. A V-to-I slope that scales with the reference current (for
 example a transconductor biased from Iref) would hold Kvco/f over the corners.
+
+With the skew ring of the slow-cold headroom fix and a tuning resistor of 47 kOhm, the
+figures at range 1, code 4 and 0.6 V are 0.44 /V at slow_cold, 0.50 /V at typical and
+0.56 /V at fast_hot (block bench). The spread is narrower because the bank no longer
+compresses at code 4, but the cause above still holds.

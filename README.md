@@ -136,7 +136,7 @@ Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s 
 ## Budgets that the design still contradicts
 
 - **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.5 uA at slow_cold, 39.9 uA at typical and 52.9 uA at fast_hot (calibration, schematic). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
-- **VCO at slow_cold.** The high range tops out at 1133 MHz at code 15 and the hold level, because the ring's supply node sits near the 1.08 V rail and leaves the bank in triode, so N = 61 to 63 cannot release there (`doc/notes/vco-slow-cold-headroom.rst`). Kvco/f follows the reference current: 0.34 to 0.42 /V at slow_cold and up to 0.63 /V at fast_hot, against 0.45 to 0.55 /V (`doc/notes/vco-kvco-spread.rst`).
+- **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (schematic, outside CI, not yet in a CI run). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
 - **Pump ripple and offset.** The mirrors' own channel charge, not the switch timing, makes the ripple and the DN charge deficit (`doc/notes/pump-ripple-channel-charge.rst`).
 - **PFD reset pulse.** 338 ps at typical, 534 ps at slow_cold and 249 ps at fast_hot on the extracted PFD, against 250 to 350 ps.
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
