@@ -13,8 +13,10 @@ the ring node high at that level, the level shifter's series input PMOS still se
 cross-coupled PMOS. Short runs of that case (same crossing, code 0, range 0) stalled at
 every vr below about 0.59 V.
 
-Fix: input NMOS 2.5 um and series PMOS 1 um, so that the ring still sees 3.5 um of gate at
-each output node. The same runs then toggle down to vr = 0.556 V (vctrl = 0.2 V).
+Fix, first step: input NMOS 2.5 um and series PMOS 1 um, so that the ring still sees 3.5 um
+of gate at each output node. The same runs then toggle down to vr = 0.556 V (vctrl = 0.2 V).
+The table below compares the sizes that were tried on the ring of that time, before its
+skew devices.
 
 .. list-table::
    :header-rows: 1
@@ -45,3 +47,10 @@ block bench's circuit (schematic). With the applied sizes the whole divider stil
 exactly at top speed for every ratio of the division_ratio row at slow_cold (1.19 GHz) and
 fast_hot (1.94 GHz), from the calibration bench's divider check run alone at those
 corners. The top of the high range at slow_cold is about 0.5 % lower than before.
+
+The skewed ring (attempt 2 of ``doc/notes/vco-slow-cold-headroom.rst``) runs faster on the
+same current, so code 0 of the low range reaches a ring swing of 0.55 V already at fast_hot.
+With it the level shifter became NMOS 3 um and series PMOS 1.5 um, and the output inverter
+2 um and 1.2 um to hold the duty cycle at the top speed to 59 to 66 %. Those are the sizes in
+``spice/vco.spice``. The VCO block bench at the four device crossings was run again on them
+(README, section Crossings).
