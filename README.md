@@ -107,7 +107,7 @@ Each drawn cell has its own configuration of kind analog. `signoff run signoff/p
 
 ## Crossings
 
-`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck and the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Every figure below is from the schematic, outside CI, on 2026-12-23. The pump deck ran on commit b4780ca's netlist, and the PFD, divider and lock runs on commit 470cfdc's. The VCO's three device crossings ran on b4780ca's netlist and its fourth on the level shifter of `doc/notes/vco-level-shifter-low-swing.rst`.
+`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck and the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Every figure below is from the schematic, outside CI, on 2026-12-23. The pump deck ran on commit b4780ca's netlist, and the PFD, divider and lock runs on commit 470cfdc's. The VCO ran on commit b127740's netlist, with the skewed ring.
 
 | Crossing | ss, 1.08 V, -40 C | ff, 1.08 V, 105 C | ss, 1.08 V, -40 C, res and cap bcs | ff, 1.32 V, 105 C, res and cap wcs |
 |---|---|---|---|---|
@@ -118,12 +118,13 @@ Each drawn cell has its own configuration of kind analog. `signoff run signoff/p
 | PFD: static offset at the balance of charge | 5.0 ps | 7.7 ps | 6.1 ps | 0.2 ps |
 | divider: ratios 32, 33, 34, 36, 40, 47, 48 and 63 at 1.26 and 2 GHz | all exact | all exact | all exact | all exact |
 | VCO: hold level | 0.600 V | 0.519 V | 0.608 V | 0.581 V |
-| VCO: code 0 of the low range at the hold | 604 MHz | 551 MHz | 660 MHz | 539 MHz |
-| VCO: code 15 of the high range at the hold | | | | 1255 MHz |
+| VCO: code 0 of the low range at the hold | 531 MHz | 506 MHz | 585 MHz | 501 MHz |
+| VCO: code 15 of the low range, and of the high range, at the hold | 995, 1295 MHz | 938, 1279 MHz | 1082, 1367 MHz | 914, 1254 MHz |
+| VCO: Kvco/f at range 1, code 4 and 0.6 V; latched start | 0.42 /V; starts | 0.58 /V; starts | 0.39 /V; starts | 0.61 /V; starts |
 
 Every block works at every device crossing. Two cases missed there:
 
-- At ff, 1.32 V, 105 C with res and cap wcs, the VCO's level shifter stopped toggling once the ring's swing fell below about 0.59 V, which happens at code 0 of the low range. It is mended (`doc/notes/vco-level-shifter-low-swing.rst`), and the run above is the mended VCO. The case can't be kept as a row, because the configuration's corners are locked, so it stays a crossing run.
+- At ff, 1.32 V, 105 C with res and cap wcs, the VCO's level shifter stopped toggling once the ring's swing fell below about 0.59 V, which happens at code 0 of the low range. It is mended (`doc/notes/vco-level-shifter-low-swing.rst`), and the runs above are the mended VCO. The case can't be kept as a row, because the configuration's corners are locked, so it stays a crossing run.
 - At ff, 1.08 V and 105 C the VCO's hold level is 0.519 V, 81 mV below 0.6 V and outside the ±25 mV that the plan revision sets at the CI corners. Coverage was not run at the crossings, so its effect on the search is not measured. It is listed in `signoff/pending`.
 
 The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a static phase offset of 25.5 ps and 89.4 mV of ripple, at code 0 with Kvco/f of 0.52 /V. At rsil wcs and 105 C its closed loop does not start: the operating point of the core with its whole divider fails ("trouble with node ibias"), while the same VCO on its first divider cell converges, and a nodeset on ibias or more gmin and source steps did not help. That crossing is listed in `signoff/pending`.
