@@ -12,18 +12,20 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 OUTPUT = os.path.join("build", "gds", "chargepump.gds")
 PORTS = ["upb", "dn", "out", "ibias", "vdd", "vss"]
 
-# Devices are listed as (kind, width, length, source, gate, drain) in um, or a tap.
+# Devices are listed as (kind, width, length, source, gate, drain, fingers) in um, or a tap.
+# With two fingers the outer strips take the source and the middle strip the drain.
 MIRROR_N = [4, 2]
-MIRROR_P = [8, 2]
-CASCODE = [16, 2]
+MIRROR_P = [8, 1]
+CASCODE_N = [8, 0.2]
+CASCODE_P = [12, 0.2]
 
 
-def nmos(source, gate, drain, w, l):
-    return ("nmos", w, l, source, gate, drain)
+def nmos(source, gate, drain, w, l, ng=1):
+    return ("nmos", w, l, source, gate, drain, ng)
 
 
-def pmos(source, gate, drain, w, l):
-    return ("pmos", w, l, source, gate, drain)
+def pmos(source, gate, drain, w, l, ng=1):
+    return ("pmos", w, l, source, gate, drain, ng)
 
 
 def dummy_n():
@@ -31,10 +33,10 @@ def dummy_n():
 
 
 def dummy_p():
-    return pmos("vdd", "vdd", "vdd", *MIRROR_P)
+    return pmos("vdd", "vdd", "vdd", *MIRROR_P, ng=2)
 
 
-# NMOS mirror row, common centroid: dn D, ref R, bias B as D R B D R R D B R D
+# NMOS mirror row, common centroid: dn D, ref R, bias B, cascode bias sink S as D R B D R S R D B R D
 def dn_unit():
     return nmos("dn_src", "ibias", "dn_casc", *MIRROR_N)
 
@@ -47,58 +49,83 @@ def bias_unit():
     return nmos("bias_src", "ibias", "ibias", *MIRROR_N)
 
 
+def sink_unit():
+    return nmos("vpcasc_src", "ibias", "vpcasc", *MIRROR_N)
+
+
 def up_unit():
-    return pmos("up_src", "pgate", "out", *MIRROR_P)
+    return pmos("up_src", "pgate", "up_casc", *MIRROR_P, ng=2)
 
 
 def diode_unit():
-    return pmos("pref_src", "pgate", "pgate", *MIRROR_P)
+    return pmos("pref_src", "pgate", "pref_casc", *MIRROR_P, ng=2)
 
 
 ROW_N_MIRROR = [("ptap", "vss"), dummy_n(), dn_unit(), ref_unit(), bias_unit(), dn_unit(), ref_unit(),
-                ref_unit(), dn_unit(), bias_unit(), ref_unit(), dn_unit(), dummy_n(), ("ptap", "vss")]
+                sink_unit(), ref_unit(), dn_unit(), bias_unit(), ref_unit(), dn_unit(), dummy_n(), ("ptap", "vss")]
 
-# PMOS mirror row, common centroid: up U, diode P as U P P U U P P U
-ROW_P_MIRROR = [("ntap", "vdd"), dummy_p(), up_unit(), diode_unit(), diode_unit(), up_unit(), up_unit(),
-                diode_unit(), diode_unit(), up_unit(), dummy_p(), ("ntap", "vdd")]
+# PMOS mirror row, common centroid: up U, diode P as U P P U U P P U, with a well tie at the centre
+ROW_P_MIRROR = [("ntap", "vdd"), dummy_p(), up_unit(), diode_unit(), diode_unit(), up_unit(), ("ntap", "vdd"),
+                up_unit(), diode_unit(), diode_unit(), up_unit(), dummy_p(), ("ntap", "vdd")]
 
-# NMOS switches, cascodes and cascode bias; the DN path mirrors the reference path
+# NMOS switches, cascodes and biases. The reference and DN paths sit at the right next to the
+# spines, drawn like the PMOS paths above them, with the park inverters beside the park switches.
 ROW_N_SWITCH = [
     ("ptap", "vss"),
-    nmos("vcasc_mid", "vcasc", "vcasc", 2, 1),
-    nmos("vss", "vcasc", "vcasc_mid", 1.5, 3),
-    nmos("vss", "vdd", "bias_src", 1, 0.13),
-    nmos("ref_casc", "vcasc", "pgate", *CASCODE),
-    nmos("vss", "vdd", "ref_src", 2, 0.13),
+    nmos("vcasc_mid", "vcasc", "vcasc", 1.6, 0.2),
+    nmos("vss", "vdd", "vpcasc_src", 2, 0.13),
+    nmos("vss", "vdd", "bias_src", 4, 0.13),
     ("ptap", "vss"),
-    nmos("vss", "dn", "dn_src", 2, 0.13),
-    nmos("dn_casc", "vcasc", "out", *CASCODE),
-    nmos("vcasc", "dn_off", "dn_src", 4, 0.13),
-    nmos("vss", "dn", "dn_off", 0.5, 0.13),
-    nmos("vss", "upb", "up_on", 0.5, 0.13),
+    nmos("vss", "vdd", "ref_src", 8, 0.13),
+    nmos("pgate", "vcasc", "ref_casc", *CASCODE_N),
+    ("ptap", "vss"),
+    nmos("vss", "upb", "up_on", 2, 0.13),
+    nmos("vss", "dn", "dn_off", 2, 0.13),
+    nmos("vhalf", "dn_off", "dn_src", 4, 0.13),
+    nmos("vss", "dn", "dn_src", 8, 0.13),
+    nmos("out", "vcasc", "dn_casc", *CASCODE_N),
     ("ptap", "vss"),
 ]
 
-# PMOS switches and park path, the UP path drawn like the DN path above
+# PMOS switches, cascodes and biases
 ROW_P_SWITCH = [
     ("ntap", "vdd"),
-    pmos("vdd", "vss", "pref_src", 10, 0.13),
+    pmos("vdd", "vpcasc", "vpcasc_mid", 1, 0.5),
+    pmos("vpcasc_mid", "vpcasc", "vpcasc", 3, 0.2),
     ("ntap", "vdd"),
-    pmos("vdd", "upb", "up_src", 10, 0.13),
-    pmos("vcasc", "up_on", "up_src", 8, 0.13),
-    pmos("vdd", "dn", "dn_off", 1, 0.13),
-    pmos("vdd", "upb", "up_on", 1, 0.13),
+    pmos("vdd", "vss", "pref_src", 8, 0.13),
+    pmos("pgate", "vpcasc", "pref_casc", *CASCODE_P, ng=2),
+    ("ntap", "vdd"),
+    pmos("vdd", "dn", "dn_off", 4, 0.13),
+    pmos("vdd", "upb", "up_on", 4, 0.13),
+    pmos("vhalf", "up_on", "up_src", 8, 0.13),
+    pmos("vdd", "upb", "up_src", 8, 0.13),
+    pmos("out", "vpcasc", "up_casc", *CASCODE_P, ng=2),
     ("ntap", "vdd"),
 ]
 
-# Capacitors as (top plate, bottom plate, side in um), and the cascode bias resistor
-CAPACITORS = [("ibias", "vss", 40), ("vdd", "pgate", 40), ("vcasc", "vss", 30)]
-RESISTOR = ("vdd", "vcasc", 0.5, 110)
+# Gate tracks from the bottom of each switch row's channel. The drive tracks are kept apart by
+# quiet ones, because dn and upb switch at the same instant in opposite directions.
+GATE_ORDER_N = ["vdd", "upb", "vcasc", "dn", "dn_off"]
+GATE_ORDER_P = ["vss", "dn", "vpcasc", "upb", "up_on"]
+
+# Capacitors as (top plate, bottom plate, side in um), resistors as (bottom end, top end, width, length)
+CAPACITORS = [("ibias", "vss", 40), ("vdd", "pgate", 40), ("vcasc", "vss", 30), ("vdd", "vpcasc", 30),
+              ("vhalf", "vss", 30)]
+RESISTORS = [("vcasc", "vdd", 0.5, 110), ("vss", "vcasc_mid", 0.5, 45), ("vhalf", "vdd", 0.5, 100),
+             ("vss", "vhalf", 0.5, 100)]
+
+# Spines from left to right: the park drives nearest the rows, and the supply spines between out
+# and the switch drives.
+SPINE_ORDER = ["dn_off", "vhalf", "up_on", "dn", "vss", "out", "vdd", "upb", "dn_src", "up_src", "dn_casc", "up_casc",
+               "ibias"]
 
 DEVICE_GAP = 1.0
 TRACK_PITCH = 0.8
 SPINE_PITCH = 1.0
 CHANNEL_GAP = 1.2
+RESISTOR_PITCH = 3.0
+RESISTOR_STAGGER = 1.5
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -139,7 +166,6 @@ def place_row(items, y0):
     """Place a row; return stubs as (net, x, y, side) with side up for S/D and down for gates."""
     x = 0.0
     points = []
-    right = 0.0
     for item in items:
         if item[0] in ("ptap", "ntap"):
             pcell(item[0] + "1", x, y0 + 1.0, w="1u", l="1u")
@@ -147,28 +173,28 @@ def place_row(items, y0):
             points.append((item[1], x + 0.5, y0 + 1.5, "up"))
             x += 1.0 + DEVICE_GAP + 0.3
             continue
-        kind, w, l, source, gate, drain = item
-        cell = pcell(kind, x, y0, w=f"{w}u", l=f"{l}u", ng=1)
-        # S/D strips from the PCell's first metal
-        metal = sorted(
-            [shape.bbox() for shape in cell.each_shape(layout.layer(8, 0))], key=lambda b: b.left)
-        source_x = (metal[0].left + metal[0].right) / 2000 + x
-        drain_x = (metal[-1].left + metal[-1].right) / 2000 + x
-        gate_x = (source_x + drain_x) / 2
-        via(source_x, y0 + w - 0.15, "Metal1", "Metal2")
-        via(drain_x, y0 + w - 0.15, "Metal1", "Metal2")
-        points.append((source, source_x, y0 + w - 0.15, "up"))
-        points.append((drain, drain_x, y0 + w - 0.15, "up"))
+        kind, w, l, source, gate, drain, ng = item
+        cell = pcell(kind, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
+        finger = w / ng
 
-        # gate contact below the channel
-        box("GatPoly", gate_x - l / 2, y0 - 0.18, gate_x + l / 2, y0 - 0.45)
+        # S/D strips from the PCell's first metal, sources on the even strips
+        metal = sorted({(shape.bbox().left, shape.bbox().right) for shape in cell.each_shape(layout.layer(8, 0))})
+        strips = [(left + right) / 2000 + x for left, right in metal]
+        for index, strip_x in enumerate(strips):
+            net = source if index % 2 == 0 else drain
+            via(strip_x, y0 + finger - 0.15, "Metal1", "Metal2")
+            points.append((net, strip_x, y0 + finger - 0.15, "up"))
+
+        # one gate contact below the channel, on a poly bar across the fingers
+        gate_x = (strips[0] + strips[-1]) / 2
+        poly = sorted({(shape.bbox().left, shape.bbox().right) for shape in cell.each_shape(layout.layer(5, 0))})
+        box("GatPoly", poly[0][0] / 1000 + x, y0 - 0.18, poly[-1][1] / 1000 + x, y0 - 0.45)
         box("GatPoly", gate_x - 0.18, y0 - 0.45, gate_x + 0.18, y0 - 0.81)
         box("Cont", gate_x - 0.08, y0 - 0.71, gate_x + 0.08, y0 - 0.55)
         box("Metal1", gate_x - 0.18, y0 - 0.78, gate_x + 0.18, y0 - 0.48)
         via(gate_x, y0 - 0.63, "Metal1", "Metal2")
         points.append((gate, gate_x, y0 - 0.63, "down"))
-        right = cell.bbox().right / 1000 + x
-        x = right + DEVICE_GAP
+        x = cell.bbox().right / 1000 + x + DEVICE_GAP
     return points, x
 
 
@@ -180,13 +206,13 @@ def channel_nets(points, side):
     return nets
 
 
-def route_row(items, y0, well=False):
+def route_row(items, y0, well=False, gate_order=()):
     """Place a row between its gate channel below and its S/D channel above; return its top."""
-    gate_nets = []
+    gate_nets = list(gate_order)
     for item in items:
         if item[0] not in ("ptap", "ntap") and item[4] not in gate_nets:
             gate_nets.append(item[4])
-    height = max(item[1] for item in items if item[0] not in ("ptap", "ntap"))
+    height = max(item[1] / item[6] for item in items if item[0] not in ("ptap", "ntap"))
     gate_channel = y0
     device_y = gate_channel + len(gate_nets) * TRACK_PITCH + CHANNEL_GAP + 0.8
     points, right = place_row(items, device_y)
@@ -210,27 +236,33 @@ def route_row(items, y0, well=False):
 # rows from the bottom: NMOS mirror, NMOS switches, PMOS switches, PMOS mirror
 y = 0.0
 rows_right = 0.0
-for items, well in ((ROW_N_MIRROR, False), (ROW_N_SWITCH, False), (ROW_P_SWITCH, True), (ROW_P_MIRROR, True)):
-    y, right = route_row(items, y, well)
+for items, well, order in ((ROW_N_MIRROR, False, ()), (ROW_N_SWITCH, False, GATE_ORDER_N),
+                           (ROW_P_SWITCH, True, GATE_ORDER_P), (ROW_P_MIRROR, True, ())):
+    y, right = route_row(items, y, well, order)
     rows_right = max(rows_right, right)
     y += 1.5 if not well else 2.5
 
-# capacitors stacked above the rows, with the resistor beside them
+# capacitors stacked above the rows, with the resistors beside them
 cap_points = []
 cap_y = y + 2.0
 for top_net, bottom_net, side in CAPACITORS:
     pcell("cmim", 0.6, cap_y, w=f"{side}u", l=f"{side}u")
     cap_points.append((top_net, bottom_net, side, cap_y))
     cap_y += side + 4.0
+
+# resistors side by side, staggered so that no end track passes over another end
+resistor_ends = []
 resistor_x = 46.0
-top_net, bottom_net, width, length = RESISTOR
-pcell("rppd", resistor_x, y + 3.0, w=f"{width}u", l=f"{length}u")
-resistor_ends = [(bottom_net, resistor_x + 0.25, y + 3.0 - 0.28), (top_net, resistor_x + 0.25, y + 3.0 + length + 0.28)]
-area_right = max(rows_right, resistor_x + 3.0)
+for index, (bottom_net, top_net, width, length) in enumerate(RESISTORS):
+    x = resistor_x + index * RESISTOR_PITCH
+    base = y + 3.0 + index * RESISTOR_STAGGER
+    pcell("rppd", x, base, w=f"{width}u", l=f"{length}u")
+    resistor_ends += [(bottom_net, x + width / 2, base - 0.28), (top_net, x + width / 2, base + length + 0.28)]
+area_right = max(rows_right, resistor_x + len(RESISTORS) * RESISTOR_PITCH)
 
 # one Metal4 spine a net, right of everything
 nets = []
-for net in PORTS + sorted(pads):
+for net in SPINE_ORDER + PORTS + sorted(pads):
     if net not in nets:
         nets.append(net)
 spine_x = {net: area_right + 2.0 + index * SPINE_PITCH for index, net in enumerate(nets)}
@@ -262,22 +294,22 @@ for top_net, bottom_net, side, cap_y in cap_points:
     via(spine_x[top_net], top_y, "Metal4", "TopMetal1")
     pads.setdefault(top_net, []).append((spine_x[top_net], top_y, "TopMetal1"))
 
-# spines
+# Each spine spans only its own pads, so that the short out, upb and dn spines run beside few others.
+spans = {}
 for net in nets:
     ys = [point[1] for point in pads.get(net, [])]
     if not ys:
         continue
-    low, high = min(ys) - 0.5, max(ys) + 0.5
-    if net in PORTS:
-        high = max(high, cap_y)
-    box("Metal4", spine_x[net] - 0.1, low, spine_x[net] + 0.1, high)
+    spans[net] = (min(ys) - 0.5, max(ys) + 0.5)
+    box("Metal4", spine_x[net] - 0.1, spans[net][0], spine_x[net] + 0.1, spans[net][1])
 
 # port labels at the top of each port spine
 for net in PORTS:
     x = spine_x[net]
-    box("Metal4.pin", x - 0.1, cap_y - 1.0, x + 0.1, cap_y)
+    high = spans[net][1]
+    box("Metal4.pin", x - 0.1, high - 1.0, x + 0.1, high)
     for layer in ("Metal4.pin", "Metal4.text"):
-        top.shapes(LAYERS[layer]).insert(pya.Text(net, pya.Trans(um(x), um(cap_y - 0.5))))
+        top.shapes(LAYERS[layer]).insert(pya.Text(net, pya.Trans(um(x), um(high - 0.5))))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 top.flatten(True)
