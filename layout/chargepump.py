@@ -315,3 +315,13 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 top.flatten(True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
+
+# optional picture for the docs
+if len(sys.argv) > 1:
+    view = pya.LayoutView()
+    view.load_layout(OUTPUT)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[1], 480, 1600)
+    print(f"wrote {sys.argv[1]}")

@@ -30,7 +30,7 @@ Xrcasc vdd vcasc vss rppd w=0.5u l=110u sw_et=1             ; about 8 uA at 1.2 
 XMvcasc1 vcasc vcasc vcasc_mid vss sg13_lv_nmos w=1.6u l=0.2u ; cascode current density
 Xrvcasc vcasc_mid vss vss rppd w=0.5u l=45u sw_et=1          ; sets the mirror drain voltage
 
-* PMOS cascode bias, about 0.12 V across the UP mirror
+* PMOS cascode bias, about 0.2 V across the UP mirror and 0.13 V at slow_cold
 XMvpcasc1 vpcasc vpcasc vpcasc_mid vdd sg13_lv_pmos w=3u l=0.2u ; cascode current density
 XMvpcasc2 vpcasc_mid vpcasc vdd vdd sg13_lv_pmos w=1u l=0.5u    ; sets the mirror drain voltage
 XMvpcasc_sink vpcasc ibias vpcasc_src vss sg13_lv_nmos w=4u l=2u ; one mirror unit, 10 uA

@@ -152,3 +152,197 @@ not match, and its extracted operating point at slow_cold does not converge. The
 pump is the source-switched one above, and vctrl_ripple and static_phase_offset stay open
 after two attempts: shorter mirror and cascode devices (rejected on slow_cold mismatch),
 and current steering (rejected on topology).
+
+Attempt 3: both paths cascoded, sources parked at half the supply
+-----------------------------------------------------------------
+
+The pump now has the same path on both sides: a source switch, four mirror units and a
+short cascode to out. The DN path is an 8u/0.13u switch, four 4u/2u NMOS units and an
+8u/0.2u NMOS cascode. The UP path is an 8u/0.13u switch, four 8u/1u PMOS units of two
+fingers and a 12u/0.2u PMOS cascode of two fingers. The PMOS reference is a copy of the
+UP path (switch replica, four units, cascode), with pgate taken at the cascode's drain. A
+PMOS diode stack fed by one NMOS mirror unit biases the PMOS cascodes, and the NMOS cascode
+bias now ends in an rppd instead of a triode device, which holds the DN mirror between
+0.18 and 0.31 V over the corners and the output range. Both idle sources park on vhalf,
+an rppd divider at half the supply with 1.35 pF, and the park inverters are 2u/4u. The
+two new bias legs draw about 21 uA.
+
+Cause
+~~~~~
+
+Neither mirror reaches its steady current within the reset pulse. With the output held at
+0.6 V and an ideal 330 ps drive, the old UP side (four 8u/2u units) had drawn 24.3 fC out
+of the output by the end of the pulse and had delivered 11.0 fC one nanosecond later. An
+unshielded DN side of four 4u/2u units gave 6.8 fC the other way at turn-on, 1.0 fC by the
+end of the pulse and 13.0 fC one nanosecond later. Each side fills its channel from the
+source while the switch is closed and empties it into the drain when the switch opens, so
+the charge per pulse is set by the channel charge and the switch timing rather than by
+current times pulse width. The old pump mixed an unshielded UP side, whose channel charge
+reached the output at once, with a cascoded DN side, whose charge arrived through dn_casc
+over nanoseconds. That difference was the ripple, and the different tails were the offset.
+
+Fix
+~~~
+
+Give both sides the same structure and the same dynamics. Both outputs sit behind a short
+cascode, so neither side's channel charge reaches the output while the switch closes, and
+both deliver their charge through the cascode just after the pulse. The PMOS units are half
+as long as the NMOS units, which gives both sides about the same channel charge per unit of
+current, and the UP units have two fingers, which halves the drain area on up_casc. The
+extracted up_casc and dn_casc carry 23.0 fF and 22.4 fF of wiring.
+
+Parking both sources at half the supply makes their swings equal at every supply. With the
+sources parked on vcasc the UP swing shrank at 1.08 V and the UP side delivered 1.26 fC
+more than DN at slow_cold (schematic, UP alone and DN alone behind the PFD). On vhalf the
+difference was 0.73 fC.
+
+The drawn pump was sensitive to the drive wiring. In the first drawing the extracted pump
+delivered 13.6 fC on UP and 10.1 fC on DN at typical. Removing the extracted capacitance of
+up_on alone brought UP to 11.2 fC, and removing that of dn alone brought DN to 13.4 fC. The
+0.5u/1u park inverters switched their park gates late into about 27 fF of wiring. With
+2u/4u inverters the extracted difference fell to 0.35 fC at typical. The UP switch was then
+reduced from 10u to 8u, together with its replica, which moved the extracted offset from
+16.0, 46.9 and 1.0 ps to 0.5, 23.5 and 13.6 ps at typical, slow_cold and fast_hot.
+
+The layout was redrawn to match. The UP and DN paths sit at the right end of the two switch
+rows, next to the spines and in the same order (park inverters, park switch, source switch,
+cascode). The out, upb and dn spines run only between the switch rows, with the vss and vdd
+spines between out and the drives, where the old spines ran the whole height of the cell
+and put 8.7 fF between dn and out and 10.6 fF between dn and upb. The gate tracks keep a
+quiet track between dn and upb. The PMOS mirror row has a well tie at its centre, which the
+longer row needs for the latch-up rule.
+
+Ideas that were not taken
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Dropping the DN cascode does not hold the mismatch row. One 4u/2u NMOS unit moves its
+current by 10.3 % over 0.4 to 0.8 V at typical, 11.8 % at slow_cold and 8.8 % at fast_hot,
+and still by 8.9 % at 8u/4u. Centred by the reference drain voltages, this alone leaves
+about 6 % at each end of the range before any random mismatch. Source degeneration of
+0.15 to 0.2 V brings the NMOS to 3.7 to 4.6 %, but the resistor and the four units' gate
+capacitance of about 0.3 pF delay the turn-on by about a nanosecond, and DN then delivered
+4.1 to 4.8 fC instead of 13 fC.
+
+Equal channel charge on two unshielded sides (four 4u/1u PMOS against four 4u/2u NMOS)
+balanced the turn-on charge to 0.1 fC and kept the sum within 4.6 fC, but it needs the
+unshielded DN side above. Its sizing rule, PMOS units half as long as the NMOS units, is
+kept in the cascoded pump.
+
+A park level just below the turn-on of each mirror changed the charge by less than 0.7 fC
+with ideal drive, and parking nearer the on level adds a standing leak. A common park at
+about 0.4 V, which holds the DN mirror just off, unbalanced the corners (UP 11.4 fC against
+DN 13.7 fC at fast_hot, schematic).
+
+Candidates
+~~~~~~~~~~
+
+Each candidate was run on the pump_ripple deck directly in ngspice, at typical, on the
+schematic. The sizing sweeps between candidates used the UP-alone and DN-alone halves of
+the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Ripple
+     - UP / DN charge
+   * - 1: both paths cascoded (UP 8u/1u with a 16u/0.2u cascode, DN cascode 8u/0.2u),
+       DN switch 2u, parked on vcasc
+     - 6.85 mV
+     - 12.38 / 9.81 fC
+   * - 2: DN switch 8u, UP cascode 8u/0.2u
+     - 5.43 mV
+     - 12.58 / 12.15 fC
+   * - 3: common park at about 0.4 V
+     - not run
+     - 12.18 / 12.47 fC, 11.39 / 13.66 fC at fast_hot
+   * - 4: both cascodes 12u/0.3u, rppd in the NMOS cascode bias, parked on vhalf
+     - 8.68 mV
+     - 12.81 / 12.54 fC
+   * - 5: cascodes 12u/0.2u (UP) and 8u/0.2u (DN)
+     - 7.63 mV
+     - 12.59 / 12.52 fC
+   * - 6: UP units and cascode of two fingers
+     - 6.10 mV
+     - 12.65 / 12.52 fC
+   * - 7: park inverters 2u/4u
+     - not run
+     - 11.01 / 11.41 fC
+   * - 8: UP switch and its replica 8u (taken)
+     - see below
+     - see below
+
+Figures of the taken pump
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ripple is the worst of the three precharge levels of the ``pump_ripple`` bench, with the
+0.6 V level in parentheses. Charge is what each side delivers within the reference period
+in the same bench. The commands are ``signoff sim signoff/chargepump.toml pump_ripple
+--corner C``, ``signoff sim signoff/pfd.toml offset --corner C`` and ``signoff sim
+signoff/chargepump.toml pump --corner C`` (20 samples), each with ``--schematic`` for the
+schematic rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, view
+     - Ripple
+     - UP / DN charge
+     - Static phase offset
+     - Worst mismatch of 20 samples
+   * - typical, schematic
+     - 5.61 mV (3.90 mV)
+     - 10.46 / 11.38 fC
+     - 17.9 ps
+     - 2.61 %
+   * - slow_cold, schematic
+     - 3.97 mV (3.94 mV)
+     - 11.61 / 12.18 fC
+     - 14.0 ps
+     - 4.04 %
+   * - fast_hot, schematic
+     - 12.61 mV (5.37 mV)
+     - 10.16 / 11.38 fC
+     - 20.0 ps
+     - 3.01 %
+   * - typical, extracted
+     - 5.11 mV (2.25 mV)
+     - 10.63 / 10.91 fC
+     - 0.5 ps
+     - 2.65 %
+   * - slow_cold, extracted
+     - 3.24 mV (2.09 mV)
+     - 11.95 / 11.80 fC
+     - 23.5 ps
+     - 3.74 %
+   * - fast_hot, extracted
+     - 11.11 mV (3.88 mV)
+     - 10.19 / 10.84 fC
+     - 13.6 ps
+     - 3.10 %
+
+Before this attempt the extracted pump gave 43.6, 33.0 and 56.7 mV of ripple, 75 to 226 ps
+of offset and 2.99, 5.07 and 3.30 % of mismatch. The pump is centred for the extracted
+layout, so the schematic now reads 14 to 20 ps of offset with DN the stronger side. The
+extracted mismatch is within the 4 % budget at all three corners. The schematic's
+slow_cold figure is 4.04 %. At slow_cold, 1.08 V and 0.8 V out, the extracted UP current
+stays within 1 % of its 0.6 V value up to 0.79 to 0.81 V (``headroom_1pct_mv`` of 270 to
+287 mV), with about 0.13 V across the UP mirror and 0.14 V across its cascode.
+
+The ripple misses 10 mV only at fast_hot with the output at 0.4 V. There the NMOS cascode
+stays fully on while DN is parked, so dn_casc sits at out and the DN side loses its
+shielding. The DN mirror also conducts backwards from vhalf (0.66 V) into out, 22.3 nA with
+both sides parked against 0.98 nA at 0.6 V, and the old pump shows 32.4 nA at the same
+point (operating point of the schematic pump alone, run directly in ngspice). The closed loop locks near 0.6 V, where the extracted ripple is 2.3, 2.1 and
+3.9 mV.
+
+Verdict
+~~~~~~~
+
+Taken into the pump. The extracted offset (``signoff run signoff/pfd.toml``) and the
+extracted ripple at 0.6 V meet their block-level stand-ins at every corner, the mismatch
+row holds with margin, and both planted faults are still caught (``signoff run
+signoff/chargepump.toml``). The closed-loop lock and acquire benches of the core were not
+run, so the static_phase_offset and vctrl_ripple rows of the core stay open until the
+next run of the core. The crossings, the fast_hot reverse leak at 0.4 V and the ripple of
+the 0.4 V level at fast_hot were not worked on.

@@ -13,7 +13,7 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 | Block | File | Circuit |
 |---|---|---|
 | PFD | `spice/pfd.spice` | identical two-inverter buffers on ref and fb, two resettable flip-flops with an AND reset, upb through an inverter and dn through a matched transmission gate; hold forces reset; drawn in `layout/pfd.py` |
-| Charge pump | `spice/chargepump.spice` | 40 uA, switches in the sources of the mirror outputs, park paths for the idle sources, DN cascode and the bias mirror, drawn in `layout/chargepump.py` |
+| Charge pump | `spice/chargepump.spice` | 40 uA, switches in the sources of the mirror outputs, a short cascode on each output, park paths that hold the idle sources at vdd/2, and the bias mirror, drawn in `layout/chargepump.py` |
 | Loop filter | `spice/loopfilter.spice` | 30 kOhm rsil, 36 pF and 0.25 pF cap_cmim |
 | VCO | `spice/vco.spice` | four pseudo-differential current-starved stages with keepers, ratiometric tuning (a fixed part from its own threshold reference, Iref = Vgs/R, plus a degenerated V-to-I), 4-bit binary bank, range pin, switched rppd hold divider that weights vdd against a threshold diode |
 | 2/3 cell, divider | `spice/divcell.spice`, `spice/divider.spice` | truly modular divider of five TSPC 2/3 cells, N = 32 + ratio, align resets every cell |
@@ -99,7 +99,7 @@ In the PFD, PMOS devices sit in one row under an n-well and NMOS devices in a ro
 
 ![PFD layout](doc/pfd_layout.png)
 
-In the pump, the NMOS mirror units (bias diode, reference leg and DN output) sit in one common-centroid row and the PMOS mirror units in another, each with dummies at both ends, and the UP and DN switch paths are placed in matching order. The three cap_cmim decoupling capacitors take most of the 68.7 um by 218.3 um.
+In the pump, the NMOS mirror units (bias diode, reference leg, DN output and the PMOS cascode bias sink) sit in one common-centroid row and the PMOS mirror units in another, each with dummies at both ends. The UP and DN paths (park inverters, park switch, source switch, cascode) are placed in the same order at the right end of their rows, next to the spines, so that the drive wiring stays short. The out, upb and dn spines run only between the switch rows, with the vdd and vss spines between out and the drives. The five cap_cmim decoupling capacitors take most of the 83.7 um by 281.1 um.
 
 ![Charge pump layout](doc/chargepump_layout.png)
 
@@ -107,14 +107,14 @@ Each drawn cell has its own configuration of kind analog. `signoff run signoff/p
 
 ## Crossings
 
-`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck, the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Only the pump deck has run to completion so far (schematic, worst of its nominal sample, outside CI on 2026-12-23):
+`make crossings` (`tools/crossings.py`, configuration `benches/blocks.toml`) runs the pump deck, the PFD, divider and VCO block benches at four device crossings, and the lock bench at rsil bcs and -40 C and at rsil wcs and 105 C. Only the pump deck has run to completion so far. The figures below are from the redrawn pump (`signoff sim benches/blocks.toml pump --corner NAME`, schematic, nominal sample, outside CI on 2026-12-23):
 
 | Crossing | Icp | Mismatch | UP headroom (1 % drop) |
 |---|---|---|---|
-| ss, 1.08 V, -40 C, passives typical | 31.1 uA | 3.04 % | 351 mV |
-| ff, 1.08 V, 105 C | 37.3 uA | 4.22 % | 350 mV |
-| ss, 1.08 V, -40 C, res and cap bcs | 34.2 uA | 3.11 % | 351 mV |
-| ff, 1.32 V, 105 C, res and cap wcs | 44.5 uA | 2.39 % | 470 mV |
+| ss, 1.08 V, -40 C, passives typical | 30.8 uA | 1.93 % | 280 mV |
+| ff, 1.08 V, 105 C | 37.6 uA | 2.62 % | 319 mV |
+| ss, 1.08 V, -40 C, res and cap bcs | 33.9 uA | 2.01 % | 284 mV |
+| ff, 1.32 V, 105 C, res and cap wcs | 45.2 uA | 1.84 % | 357 mV |
 
 The VCO block bench (`signoff sim benches/blocks.toml vco --corner NAME`, schematic, same day) gives, at three of its crossings, a hold level of 0.600 V (ss, 1.08 V, -40 C), 0.608 V (ss with res and cap bcs) and 0.519 V (ff, 1.08 V, 105 C), Thevenin resistances of 8.7, 8.1 and 9.4 kOhm, and 604, 660 and 551 MHz at code 0 of the low range (609 MHz at typical). The hold at ff, 1.08 V and 105 C is 81 mV below 0.6 V, outside the ±25 mV that the plan revision sets at the CI corners. The run at ff with res and cap wcs failed and is not measured yet.
 
