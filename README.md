@@ -23,39 +23,39 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit b4780ca, which has the same circuits, benches and configurations as this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model and the logic's benches are not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit 60979e8, which has the same circuits, benches and configurations as this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model and the logic's benches are not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Status |
 |---|---|---|---|---|---|---|
-| loop_typical, loop_corners: frequency error after acquisition, N = 48 | at most 0.1 % | 0.030 % | 0.004 % | 0.047 % | extracted PFD and pump | met |
+| loop_typical, loop_corners: frequency error after acquisition, N = 48 | at most 0.1 % | 0.0085 % | 0.0807 % | 0.0523 % | extracted PFD and pump | met |
 | acquisition | at most 1.5 us | | | | model | not built |
-| lock: settling from 10 mV above lock | at most 0.6 us | 0.230 us | 0.371 us | 0.239 us | extracted PFD and pump | met |
-| static_phase_offset | at most 40 ps | 122.8 ps | 298.3 ps | 98.2 ps | extracted PFD and pump | not met |
-| vctrl_ripple (own row) | at most 10 mV | 75.2 mV | 48.4 mV | 96.4 mV | extracted PFD and pump | not met |
-| coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 160.5 mV | no figure | 144.0 mV | schematic | not met |
+| lock: settling from 10 mV above lock | at most 0.6 us | 0.231 us | 0.341 us | 0.235 us | extracted PFD and pump | met |
+| static_phase_offset | at most 40 ps | 118.2 ps | 282.0 ps | 98.2 ps | extracted PFD and pump | not met |
+| vctrl_ripple (own row) | at most 10 mV | 75.0 mV | 48.7 mV | 94.3 mV | extracted PFD and pump | not met |
+| coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 156.4 mV | 109.8 mV | 152.7 mV | schematic | met |
 | pump_mismatch: worst of 20 samples | at most 8 % | 2.99 % | 5.07 % | 3.30 % | extracted pump | met |
 | phase_margin | at least 50 deg | | | | model | not built |
-| power in lock at 960 MHz | at most 1.6 mW | 0.873 mW | | | extracted PFD and pump | met |
+| power in lock at 960 MHz | at most 1.6 mW | 0.874 mW | | | extracted PFD and pump | met |
 | model_agreement | at most 20 % | | | | model | not built |
-| jitter (stretch), .noise estimate | at most 0.5 ps | 1.99 ps | 1.70 ps | 1.80 ps | schematic, estimate | not met, gates nothing |
+| jitter (stretch), .noise estimate | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic, estimate | not met, gates nothing |
 | logic rows (search, bench, reset, slack, violations) | | | | | RTL, flow | not built |
 | division_ratio (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
-| band_search_release (own row) | 0 failures | 0 | 2 | 0 | schematic | not met |
+| band_search_release (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
 | latched_start (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
-| drift_coverage (own row, tt and 1.2 V) | at least 0 mV | 17.8 mV | | | schematic | met |
+| drift_coverage (own row, tt and 1.2 V) | at least 0 mV | 57.9 mV | | | schematic | met |
 | reference_startup (own row) | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic | met |
 | pfd.toml: static_phase_offset at the balance of UP and DN charge | at most 40 ps | 74.9 to 226.3 ps over the corners, worst at slow_cold | | | extracted PFD and pump | not met |
 | chargepump.toml: pump_mismatch, DRC, LVS, faults | | 2 of 2 rows, both faults caught | | | extracted pump | SIGNOFF PASS |
 
-At slow_cold the high range reaches 1133 MHz at code 15 and the hold level, so the search ends in error for N = 62 and 63 and that corner has no coverage figure. The searched code for N = 48 is 3 at typical, 6 at slow_cold and 1 at fast_hot, and the loop's own locked control voltage is 0.568, 0.602 and 0.639 V, with Kvco/f of 0.53, 0.36 and 0.59 /V there. The hold level is 0.593, 0.593 and 0.604 V. Icp is 39.9, 28.5 and 52.8 uA (calibration). The static phase offset and the ripple come from the pump: its DN mirror takes its channel charge from its cascode node, so the DN side delivers too little charge inside a reference period and the loop holds a standing skew of about 100 to 300 ps (`doc/notes/pump-ripple-channel-charge.rst`). The offset drift over the last eight reference periods of the locked run is 16, 60 and 19 ps, so the run has not fully settled either, mostly at slow_cold.
+With the skewed ring (`doc/notes/vco-slow-cold-headroom.rst`) the search releases every ratio of both ranges at every corner. The searched code for N = 48 is 4 at typical, 7 at slow_cold and 3 at fast_hot, and the loop's own locked control voltage is 0.606, 0.576 and 0.565 V, with Kvco/f of 0.49, 0.42 and 0.56 /V there. The hold level is 0.593, 0.593 and 0.604 V. Icp is 39.9, 28.5 and 52.8 uA (calibration). The static phase offset and the ripple come from the pump: its DN mirror takes its channel charge from its cascode node, so the DN side delivers too little charge inside a reference period and the loop holds a standing skew of about 100 to 300 ps (`doc/notes/pump-ripple-channel-charge.rst`). The offset drift over the last eight reference periods of the locked run is 17, 36 and 18 ps. Acquire now runs 1.2 us, and at slow_cold its error at the end of the run, 0.081 %, is close to the 0.1 % limit, though the loop is within 0.1 % from 0.53 us after the release.
 
 ![Lock at typical](doc/lock_typical.png)
 
-The plot shows the lock bench at typical from the clean-clone run (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the loop's own locked control voltage.
+The plot shows the lock bench at typical from the clean-clone run of commit b4780ca, before the skewed ring (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the loop's own locked control voltage.
 
 ![Acquisition at slow_cold](doc/acquire_slow_cold.png)
 
-The acquire bench at slow_cold in the same run: the loop settles within 0.1 % 0.71 us after the release.
+The acquire bench at slow_cold in the run of commit b4780ca, which ran 1.7 us: the loop settles within 0.1 % 0.71 us after the release.
 
 ## Sign-off
 
@@ -131,21 +131,20 @@ The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a stat
 
 ## Run time
 
-Measured in the clean-clone run above on 8 cores: 48 min 12 s of wall time and 374 CPU minutes (user and system time of the whole `.ci/run`), with every bench and corner running. That is within the 60 minutes that CI allows for this, but not the 30 minutes aimed at, and about 1.6 times the CPU that a machine with two cores could give in the same time. The core's configuration asks for 12 jobs so that its nine closed loops start at once, and the sweeps of calibration and drift run their ngspice processes at a lower priority beside them. The PFD's and the pump's configurations run beside the core's, one job each.
+Measured in the clean-clone run above on 8 cores: 64 min 19 s of wall time and 425 CPU minutes (user and system time of the whole `.ci/run`), with every bench and corner running. Three closed-loop runs of the lock bench's locked state ran beside it on the same 8 cores for about 40 minutes of that time, so the wall time is longer than CI alone would take. The run before it, of commit b4780ca, took 48 min 12 s and 374 CPU minutes with nothing beside it. Neither meets the 30 minutes aimed at, and the CPU time is about 1.8 times what a machine with two cores could give in the same time. The core's configuration asks for 12 jobs so that its nine closed loops start at once, and the sweeps of calibration and drift run their ngspice processes at a lower priority beside them. The PFD's and the pump's configurations run beside the core's, one job each.
 
-| Bench at typical, in the clean-clone run | Wall time | Of which |
+| Bench at typical, in the clean-clone run of 60979e8 | Wall time | Of which |
 |---|---|---|
-| lock | about 44 min | 4 trial codes 72 s, 3 tuning runs 147 s, pre-run and 0.3 us finding run 469 s, then 0.8 us settling (1190 s with its pre-run) beside the 0.5 us locked run (889 s) |
-| acquire | about 44 min | 4 trial codes 70 s, 1.85 us of closed loop 2566 s |
+| lock | about 50 min | 4 trial codes 82 s, 3 tuning runs on the first divider cell 73 s, pre-run and 0.3 us finding run 759 s, then 0.8 us settling (1870 s with its pre-run) beside the 0.5 us locked run (1354 s) |
+| acquire | about 52 min | 4 trial codes 89 s, 1.35 us of closed loop 3063 s |
 | calibration, drift | the rest of the run | niced sweeps, 4 ngspice processes each |
-| `signoff/pfd.toml`, `signoff/chargepump.toml` | 450 s and 41 s of spec, with DRC, LVS and extraction in under a minute | |
 
 Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s for the acquire run at typical, outside CI). A 36 ns VCO run on the whole divider took about 50 s; on the first divider cell it takes 10 to 13 s.
 
 ## Budgets that the design still contradicts
 
 - **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.5 uA at slow_cold, 39.9 uA at typical and 52.9 uA at fast_hot (calibration, schematic). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
-- **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (schematic, outside CI, not yet in a CI run). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
+- **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
 - **Pump ripple and offset.** The mirrors' own channel charge, not the switch timing, makes the ripple and the DN charge deficit (`doc/notes/pump-ripple-channel-charge.rst`).
 - **PFD reset pulse.** 338 ps at typical, 534 ps at slow_cold and 249 ps at fast_hot on the extracted PFD, against 250 to 350 ps.
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
