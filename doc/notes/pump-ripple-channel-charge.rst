@@ -342,7 +342,44 @@ Verdict
 Taken into the pump. The extracted offset (``signoff run signoff/pfd.toml``) and the
 extracted ripple at 0.6 V meet their block-level stand-ins at every corner, the mismatch
 row holds with margin, and both planted faults are still caught (``signoff run
-signoff/chargepump.toml``). The closed-loop lock and acquire benches of the core were not
-run, so the static_phase_offset and vctrl_ripple rows of the core stay open until the
-next run of the core. The crossings, the fast_hot reverse leak at 0.4 V and the ripple of
+signoff/chargepump.toml``). The settling and acquire runs of the core were not run on
+it. The crossings, the fast_hot reverse leak at 0.4 V and the ripple of
 the 0.4 V level at fast_hot were not worked on.
+
+Closed loop
+~~~~~~~~~~~
+
+The lock bench's locked run alone (the search's trial codes, the tuning runs, the 0.3 us
+finding run, then 0.5 us from the loop's own locked control voltage), with the skewed ring
+and the extracted PFD and pump, outside CI on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static phase offset
+     - Offset drift, last eight periods
+     - Ripple
+     - Power
+   * - typical
+     - 3.3 ps
+     - 7.3 ps
+     - 4.1 mV
+     - 0.900 mW
+   * - slow_cold
+     - 99.6 ps
+     - 111.5 ps
+     - 8.0 mV
+     - 0.745 mW
+   * - fast_hot
+     - 6.6 ps
+     - 24.9 ps
+     - 7.8 mV
+     - 1.126 mW
+
+The ripple meets the vctrl_ripple row at every corner, and the offset meets the 40 ps row
+at typical and fast_hot. At slow_cold the drift is larger than the offset itself, so the
+run has not settled and the figure is not the static offset. The locked run there starts
+from the finding run's mean control voltage, and with Icp of 28.5 uA the residual error
+decays more slowly than the 0.5 us run allows. The next step is a start that is closer to
+the lock, or a longer locked run at slow_cold only if its CPU time allows.
