@@ -127,7 +127,7 @@ Every block works at every device crossing. Two cases missed there:
 - At ff, 1.32 V, 105 C with res and cap wcs, the VCO's level shifter stopped toggling once the ring's swing fell below about 0.59 V, which happens at code 0 of the low range. It is mended (`doc/notes/vco-level-shifter-low-swing.rst`), and the runs above are the mended VCO. The case can't be kept as a row, because the configuration's corners are locked, so it stays a crossing run.
 - At ff, 1.08 V and 105 C the VCO's hold level is 0.519 V, 81 mV below 0.6 V and outside the ±25 mV that the plan revision sets at the CI corners. Coverage was not run at the crossings, so its effect on the search is not measured. It is listed in `signoff/pending`.
 
-The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a static phase offset of 25.5 ps and 89.4 mV of ripple, at code 0 with Kvco/f of 0.52 /V. At rsil wcs and 105 C its closed loop does not start: the operating point of the core with its whole divider fails ("trouble with node ibias"), while the same VCO on its first divider cell converges, and a nodeset on ibias or more gmin and source steps did not help. That crossing is listed in `signoff/pending`.
+The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a static phase offset of 25.5 ps and 89.4 mV of ripple, at code 0 with Kvco/f of 0.52 /V. At rsil wcs and 105 C its closed loop does not start: the operating point of the core with its whole divider fails ("trouble with node ibias"), while the same VCO on its first divider cell converges, and a nodeset on ibias or more gmin and source steps did not help. That crossing is listed in `signoff/pending` (`doc/notes/bench-rsil-wcs-operating-point.rst`).
 
 ## Run time
 
@@ -143,8 +143,8 @@ Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s 
 
 ## Budgets that the design still contradicts
 
-- **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.5 uA at slow_cold, 39.9 uA at typical and 52.9 uA at fast_hot (calibration, schematic). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
-- **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
+- **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.5 uA at slow_cold, 39.9 uA at typical and 52.8 uA at fast_hot (calibration, extracted pump, clean-clone run of 60979e8). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
+- **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8, schematic VCO). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (VCO runs on the schematic, outside CI) (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
 - **Pump ripple and offset.** The mirrors' own channel charge, not the switch timing, makes the ripple and the DN charge deficit (`doc/notes/pump-ripple-channel-charge.rst`).
 - **PFD reset pulse.** 338 ps at typical, 534 ps at slow_cold and 249 ps at fast_hot on the extracted PFD, against 250 to 350 ps.
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
