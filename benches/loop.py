@@ -17,7 +17,6 @@ HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_US = 0.8
 LOCKED_US = 0.5
-FIND_US = 0.3
 ACQUIRE_US = 1.2
 PRERUN_NS = 80
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
@@ -121,19 +120,16 @@ def lock(env):
     vdd, work = env["vdd"], env["dir"]
     code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
-    vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune", divider=False)
+    vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
 
-    # find the loop's own locked vctrl, which the pump's pulses move off the VCO's static tuning
-    found, found_ref, _ = closed_loop(env, "find", code, vtuned, FIND_US * 1e-6)
-    last = (found["time"] >= found_ref[-3]) & (found["time"] < found_ref[-1])
-    vlock = float(np.mean(found["v(vctrl)"][last]))
-    print(f"  locked vctrl {vlock:.4f} V in the closed loop", flush=True)
-
-    # settling from 10 mV above lock, and the locked state, side by side
+    # Settling from 10 mV above lock, and the locked state, side by side. Both start from the
+    # VCO's static tuning, which the locked run's mean control voltage matches to about 0.1 mV
+    # (it is printed): a closed-loop estimate of 0.3 us left 1.7 mV at slow_cold, whose R*C1
+    # tail outlasted the locked run (doc/notes/pump-ripple-channel-charge.rst).
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(closed_loop, env, "lock", code, vlock + 0.010, LOCK_US * 1e-6)
-        locked = pool.submit(closed_loop, env, "locked", code, vlock, LOCKED_US * 1e-6, True)
+        settling = pool.submit(closed_loop, env, "lock", code, vtuned + 0.010, LOCK_US * 1e-6)
+        locked = pool.submit(closed_loop, env, "locked", code, vtuned, LOCKED_US * 1e-6, True)
         data, ref_edges, fb_edges = settling.result()
         held, held_ref, held_fb = locked.result()
 
@@ -151,6 +147,8 @@ def lock(env):
                                              earlier_end)
     ripple = pllmeasure.peak_to_peak(held["time"], held["v(vctrl)"], end - window, end)
     power = mean_power(held, vdd, end - window, end)
+    held_window = held["time"] >= end - window
+    vlock = float(np.mean(held["v(vctrl)"][held_window]))
     print(f"residual_skew_ps = {skew * 1e12:.2f}")
     print(f"tuned_vctrl_v = {vtuned:.4f}")
     print(f"locked_vctrl_v = {vlock:.4f}")

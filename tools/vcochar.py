@@ -111,8 +111,11 @@ def hold_level(env):
     raise spicerun.SimulationError("hold level not printed")
 
 
-def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.55, 0.65), divider=True):
-    """Control voltage at which the VCO on the whole divider runs at target_hz, by secant steps on log frequency."""
+def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.55, 0.65), divider=False):
+    """Control voltage at which the VCO runs at target_hz, by secant steps on log frequency.
+
+    The load is the one frequencies() takes: the first divider cell and the output buffer,
+    or with divider=True the whole divider."""
     low_v, high_v = first
     low_f, high_f = frequencies(env, [{"code": code, "range": high, "vctrl": v} for v in first], prefix + "_0",
                                 divider=divider)
