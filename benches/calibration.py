@@ -1,4 +1,4 @@
-"""Band calibration on transistors: VCO tuning per code, the band search for every ratio, coverage and the pump."""
+"""Band calibration on transistors: VCO tuning per code, the band search for every ratio, coverage, the pump and the loop model."""
 
 import os
 import sys
@@ -8,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import bandsearch  # noqa: E402
+import loopmodel  # noqa: E402
+import modelparams  # noqa: E402
 import pllmeasure  # noqa: E402
 import spicerun  # noqa: E402
 import vcochar  # noqa: E402
@@ -16,6 +18,11 @@ RANGES = {0: range(32, 48), 1: range(45, 64)}
 TUNING_POINTS = (0.4, 0.6, 0.8)
 WINDOW = (0.4, 0.8)
 DIVIDER_RATIOS = (32, 33, 34, 36, 40, 47, 63)
+ACQUIRE_N = 48
+ACQUIRE_RANGE = 1
+ACQUIRE_FROM_V = 0.6
+ACQUIRE_RUN_NS = 3000
+SEARCH_RUN_NS = 60000
 WORKERS = 4
 
 
@@ -44,29 +51,56 @@ def locked_voltage(tuning, target_hz):
     return float(np.interp(goal, log_f, volts))
 
 
-def pump_current(env):
-    """Icp with UP and DN held on in turn at 0.6 V."""
-    work = env["dir"]
-    body = "\n".join([
-        f"Vdd vdd 0 {env['vdd']}", "Xfeed ibias vdd 0 ibias_feed",
-        "Xcp upb dn out ibias vdd 0 chargepump", "Vout out 0 0.6",
-        "Vupb upb 0 0", "Vdn dn 0 0",
-    ])
-    control = "\n".join([
-        "op", "let iup = -i(vout)", "echo pump_up $&iup",
-        f"alter vupb dc={env['vdd']}", f"alter vdn dc={env['vdd']}", "op", "let idn = i(vout)", "echo pump_down $&idn",
-    ])
-    deck = os.path.join(work, "pump_icp.spice")
-    spicerun.write_deck(deck, "pump current", env, body, control, includes=("benches/ibias_feed.spice",))
-    output = spicerun.run_ngspice(deck, os.path.join(work, "pump_icp.log"), 600)
-    values = {}
-    for line in output.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] in ("pump_up", "pump_down"):
-            values[fields[0]] = float(fields[1])
-    if len(values) != 2:
-        raise spicerun.SimulationError("pump current not printed")
-    return abs(values["pump_up"]), abs(values["pump_down"])
+def slope_at(tuning, volts):
+    """d ln f / d vctrl of a code's measured tuning on the segment that holds volts."""
+    points = sorted(tuning)
+    k = int(np.clip(np.searchsorted(points, volts) - 1, 0, len(points) - 2))
+    return pllmeasure.log_frequency_ratio(tuning[points[k + 1]], tuning[points[k]], points[k + 1], points[k])
+
+
+def model_figures(env, table, tuning, searched, kvco, up, down):
+    """Acquisition, least phase margin and the logic's search around the model, with this corner's blocks."""
+    reset_pulse, pulse_skew = modelparams.pfd_pulses(env)
+    r, c1, c2 = modelparams.filter_values(env)
+    hold_v, r_hold = modelparams.hold_source(env)
+    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, reset {reset_pulse * 1e12:.0f} ps, "
+          f"skew {pulse_skew * 1e12:.1f} ps, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
+          f"hold {hold_v:.4f} V through {r_hold / 1e3:.2f} kOhm", flush=True)
+
+    # searched codes by their tuning, the others by their frequency at the hold voltage
+    vco = {key: [(hold_v, hertz)] for key, hertz in table.items()}
+    vco.update({key: sorted(points.items()) for key, points in tuning.items()})
+    params = {"icp_up": up, "icp_dn": down, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
+              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": 0.0,
+              "kvco_over_f": float(np.mean(kvco)), "vco": vco}
+    model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
+
+    # acquisition on the searched code from 0.6 V
+    code = searched[(ACQUIRE_RANGE, ACQUIRE_N)]
+    acquisition = model.settle_us(params, ACQUIRE_N, ACQUIRE_RANGE, code, ACQUIRE_FROM_V, ACQUIRE_RUN_NS)
+    print(f"  model: N={ACQUIRE_N} on code {code} from {ACQUIRE_FROM_V} V settles in {acquisition:.3f} us",
+          flush=True)
+
+    # phase margin with the Kvco of each ratio's searched code at its lock voltage
+    margins = []
+    for (high, n), band in sorted(searched.items()):
+        volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
+        kvco_hz = n * pllmeasure.REFERENCE_HZ * slope_at(tuning[(high, band)], volts)
+        margins.append((model.phase_margin_deg(params, n, kvco_hz), high, n))
+    least = min(margins)
+    print(f"  model: least phase margin {least[0]:.1f} deg at range {least[1]}, ratio {least[2]}", flush=True)
+
+    # band_select around the model from power-up, every ratio of both ranges
+    failures = 0
+    for high, ratios in RANGES.items():
+        for n in ratios:
+            found = model.search(params, n, high, SEARCH_RUN_NS)
+            good = found.done and not found.error and WINDOW[0] <= found.vctrl_end <= WINDOW[1]
+            failures += not good
+            if not good:
+                print(f"  model search, range {high}, ratio {n}: done {int(found.done)}, error {int(found.error)}, "
+                      f"code {found.band}, vctrl {found.vctrl_end:.3f} V", flush=True)
+    return acquisition, least[0], failures
 
 
 def divider_run(env, n):
@@ -159,9 +193,10 @@ def main():
     kvco = [pllmeasure.log_frequency_ratio(t[high], t[low], high, low) for t in tuning.values()
             for low, high in zip(TUNING_POINTS[:-1], TUNING_POINTS[1:])]
 
-    up, down = pump_current(env)
+    up, down = modelparams.pump_currents(env)
     divider_errors = divider_check(env)
     startup_failures = startup_check(env)
+    model = None if failed else model_figures(env, table, tuning, searched, kvco, up, down)
 
     print(f"search_failures = {len(failed)}")
     if failed:
@@ -173,6 +208,12 @@ def main():
     print(f"icp_ua = {0.5 * (up + down) * 1e6:.3f}")
     print(f"divider_errors = {divider_errors}")
     print(f"startup_failures = {startup_failures}")
+    if model is None:
+        print("  no model figures: they need the searched code of every ratio")
+    else:
+        print(f"model_acquisition_us = {model[0]:.4f}")
+        print(f"model_phase_margin_deg = {model[1]:.2f}")
+        print(f"logic_failures = {model[2]}")
     return 0
 
 

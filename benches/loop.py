@@ -8,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import bandsearch  # noqa: E402
+import loopmodel  # noqa: E402
+import modelparams  # noqa: E402
 import pllmeasure  # noqa: E402
 import spicerun  # noqa: E402
 import vcochar  # noqa: E402
@@ -116,12 +118,35 @@ def closed_loop(env, name, code, vstart, run_s, current=False):
     return data, ref_edges, fb_edges
 
 
+def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
+    """The lock row's start on the loop model, with this corner's blocks and the tuning runs' points."""
+    up, down = modelparams.pump_currents(env)
+    reset_pulse, pulse_skew = modelparams.pfd_pulses(env)
+    r, c1, c2 = modelparams.filter_values(env)
+    hold_v, r_hold = modelparams.hold_source(env)
+
+    # the tuned point, and the other tuning points that lie clear of those kept
+    points = [(vtuned, ftuned)]
+    for volts, hertz in tuned_points:
+        if all(abs(volts - kept) > 0.01 for kept, _ in points):
+            points.append((volts, hertz))
+    params = {"icp_up": up, "icp_dn": down, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
+              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": vtuned + 0.010,
+              "kvco_over_f": slope, "vco": {(HIGH_RANGE, code): sorted(points)}}
+    model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
+    settle = model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + 0.010, LOCK_US * 1e3)
+    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+          f"C2 {c2 * 1e12:.3f} pF, settles in {settle:.3f} us", flush=True)
+    return settle
+
+
 def lock(env):
     vdd, work = env["vdd"], env["dir"]
     code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
     print(f"  searched code {code}", flush=True)
-    vtuned, ftuned, slope = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
+    vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
+    model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
 
     # Settling from 10 mV above lock, and the locked state, side by side. Both start from the
     # VCO's static tuning, which the locked run's mean control voltage matches to about 0.1 mV
@@ -159,6 +184,8 @@ def lock(env):
     print(f"offset_drift_ps = {abs(offset - earlier) * 1e12:.2f}")
     print(f"vctrl_ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"model_settle_us = {model_settle:.4f}")
+    print(f"model_error_pct = {100 * abs(model_settle - settle) / settle:.2f}")
 
 
 def acquire(env):

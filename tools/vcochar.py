@@ -115,17 +115,21 @@ def locked_vctrl(env, code, high, target_hz, prefix, tolerance_v=1e-3, first=(0.
     """Control voltage at which the VCO runs at target_hz, by secant steps on log frequency.
 
     The load is the one frequencies() takes: the first divider cell and the output buffer,
-    or with divider=True the whole divider."""
+    or with divider=True the whole divider. Returns the voltage, its frequency, the last
+    log slope and every (vctrl, frequency) point run.
+    """
     low_v, high_v = first
     low_f, high_f = frequencies(env, [{"code": code, "range": high, "vctrl": v} for v in first], prefix + "_0",
                                 divider=divider)
+    points = [(low_v, low_f), (high_v, high_f)]
     for step in range(1, 8):
         slope = np.log(high_f / low_f) / (high_v - low_v)
         guess = high_v + np.log(target_hz / high_f) / slope
         guess = float(np.clip(guess, 0.2, env["vdd"]))
         (guess_f,) = frequencies(env, [{"code": code, "range": high, "vctrl": guess}], f"{prefix}_{step}",
                                  divider=divider)
+        points.append((guess, guess_f))
         if abs(guess - high_v) < tolerance_v:
-            return guess, guess_f, slope
+            return guess, guess_f, slope, sorted(points)
         low_v, low_f, high_v, high_f = high_v, high_f, guess, guess_f
     raise pllmeasure.MeasurementError(f"locked control voltage not found to {tolerance_v} V")

@@ -1,0 +1,45 @@
+"""Phase margin of the loop model over the VCO's gain span, with this corner's filter and pump."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import loopmodel  # noqa: E402
+import modelparams  # noqa: E402
+import pllmeasure  # noqa: E402
+import spicerun  # noqa: E402
+
+# Kvco/f that the calibration bench measured on the searched codes' tuning segments spans
+# 0.31 to 0.59 /V over the three corners, so both ends of a slightly wider span are taken.
+KVCO_OVER_F = (0.30, 0.60)
+
+
+def main():
+    env = spicerun.corner()
+    print(f"margin at {env['name']}", flush=True)
+
+    # filter and pump from their block simulations
+    up, down = modelparams.pump_currents(env)
+    r, c1, c2 = modelparams.filter_values(env)
+    print(f"  Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+          f"C2 {c2 * 1e12:.3f} pF", flush=True)
+    params = {"icp_up": up, "icp_dn": down, "r": r, "c1": c1, "c2": c2, "reset_pulse": 300e-12,
+              "pulse_skew": 0.0, "hold_v": 0.6, "r_hold": 9.4e3, "v_start": 0.6, "kvco_over_f": 0.45}
+    model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
+
+    # every ratio of both ranges at both ends of the span
+    margins = []
+    for high, ratios in loopmodel.RANGES.items():
+        for n in ratios:
+            for slope in KVCO_OVER_F:
+                margin, crossover = model.open_loop(params, n, slope * n * pllmeasure.REFERENCE_HZ)
+                margins.append((margin, crossover, high, n, slope))
+    margin, crossover, high, n, slope = min(margins)
+    print(f"  least at range {high}, ratio {n}, Kvco/f {slope} /V: crossover {crossover / 1e6:.3f} MHz", flush=True)
+    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"crossover_mhz = {crossover / 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
