@@ -38,7 +38,9 @@ The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (comm
 | power in lock at 960 MHz | at most 1.6 mW | 0.874 mW | | | extracted PFD and pump | met |
 | model_agreement | at most 20 % | | | | model | not built |
 | jitter (stretch), .noise estimate | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic, estimate | not met, gates nothing |
-| logic rows (search, bench, reset, slack, violations) | | | | | RTL, flow | not built |
+| logic rows (search, bench, reset) | | | | | RTL | not built |
+| logic_setup_slack, logic_hold_slack: worst of the kit's slow and fast Liberty corners, 5 % derate | at least 0 ns | 13.909 ns, 0.095 ns | | | routed band select, `signoff sim` outside CI on 2ae1afb | met |
+| logic_violations: router, KLayout deck, antennas, placement, electrical limits | 0 | 0 | | | routed band select, `signoff sim` outside CI on 2ae1afb | met |
 | division_ratio (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
 | band_search_release (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
 | latched_start (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
@@ -63,7 +65,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 ## Using it
 
-These commands do the work on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT` and KLayout's Python module in `$PYTHON_EXE`):
+These commands do the work on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout):
 
 | Command | What it does |
 |---|---|
@@ -86,6 +88,7 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the reference at the bank gate at the 960 MHz operating point | `period_jitter_ps` |
 | `vcostart` | the supply ramped from zero in 100 ns with every node at zero, the VCO's threshold reference and ring after it | `reference_start_ns` |
+| `flow` | `rtl/band_select.sv` through the kit's OpenROAD flow (`flow/config.mk`, `flow/band_select.sdc`) on a 140 um die with two threads: repair at the slow and fast Liberty corners, fillers placed before detailed routing; then on the final layout OpenSTA at both corners with the extracted SPEF and a 5 % derate, and the router's violations, the kit's KLayout deck without its global density rules, antennas, placement, unrouted nets and Liberty's slew, capacitance and fanout limits | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `offset` (`signoff/pfd.toml`) | the drawn PFD driving the drawn pump with the core's 4 fF route loads, out held at 0.6 V; the skew at the PFD pins at which the net pump charge per period is zero | `static_phase_offset_ps`, `balance_skew_ps`, `icp_ua`, `reset_pulse_ps` |
 | `pump_ripple` (`signoff/chargepump.toml`, outside the rows) | the PFD driving the pump into the loop filter with aligned inputs | ripple, UP and DN charge and pulse starts |
 
@@ -138,6 +141,7 @@ Measured in the clean-clone run above on 8 cores: 64 min 19 s of wall time and 4
 | lock | about 50 min | 4 trial codes 82 s, 3 tuning runs on the first divider cell 73 s, pre-run and 0.3 us finding run 759 s, then 0.8 us settling (1870 s with its pre-run) beside the 0.5 us locked run (1354 s) |
 | acquire | about 52 min | 4 trial codes 89 s, 1.35 us of closed loop 3063 s |
 | calibration, drift | the rest of the run | niced sweeps, 4 ngspice processes each |
+| flow (`signoff sim` outside CI, 2ae1afb) | 2 min 38 s | 2.8 CPU minutes on two threads: the flow from synthesis to the final report about 1.5 min, the KLayout deck 65 s, the final timing and checks a few seconds |
 
 Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s for the acquire run at typical, outside CI). A 36 ns VCO run on the whole divider took about 50 s; on the first divider cell it takes 10 to 13 s.
 
