@@ -9,9 +9,9 @@ BUILD   := build
 all: rtl
 
 # compile the logic and its benches
-rtl: $(BUILD)/band_select_tb.vvp $(BUILD)/search_tb.vvp
+rtl: $(BUILD)/logic_tb.vvp $(BUILD)/search_tb.vvp
 
-$(BUILD)/band_select_tb.vvp: rtl/band_select.sv rtl/band_select_tb.sv
+$(BUILD)/logic_tb.vvp: rtl/band_select.sv rtl/pll_model.sv benches/logic_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -25,9 +25,12 @@ check: test-measure test-logic signoff
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
-test-logic: $(BUILD)/band_select_tb.vvp
-	vvp -n $< | tee $(BUILD)/band_select_tb.log
-	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/band_select_tb.log
+# reset test and directed tests of band_select around the model
+test-logic:
+	mkdir -p $(BUILD)
+	$(PYTHON) benches/logic.py $(BUILD)/logic | tee $(BUILD)/logic.log
+	grep -q '^failures = 0$$' $(BUILD)/logic.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/logic.log
 
 # the drawn blocks' configurations run beside the core's, whose closed loops set the time
 # They run one job at a time because two fault builds at once race in the kit's PCell library.

@@ -58,7 +58,7 @@ First review
      - align falls just after a rising reference edge and hold on the following falling
        edge. The acquire bench drives both from the kit's flip-flops clocked by the
        buffered reference.
-     - ``acquire.frequency_error_pct``; the release check in ``rtl/band_select_tb.sv``;
+     - ``acquire.frequency_error_pct``; the release check in ``benches/logic_tb.sv``;
        acquire prints ``release_gap_ns``
    * - R6
      - A VCO that never starts counts 0, keeps every bit and releases the loop at code 15
@@ -66,7 +66,7 @@ First review
      - serious
      - 64 periods of wait after hold rises, a confirming count, three searches and then
        ``error`` with ``done`` low. The divider is checked at code 15 with vctrl at vdd.
-     - ``rtl/band_select_tb.sv`` (fb stuck low); ``calibration.divider_errors``; the
+     - ``benches/logic_tb.sv`` (fb stuck low); ``calibration.divider_errors``; the
        measurement tests of a stopped divider
    * - R7
      - The hold divider gives vdd/2, not 0.6 V, so the code is searched 3.3 % off at the
@@ -141,7 +141,7 @@ Second review
      - The confirming count accepts 60 to 67 only, which holds every correct search
        (-4.4 % to +3.1 % with one count of quantisation) and rejects the late-start band,
        so the search starts again.
-     - ``rtl/band_select_tb.sv``, case "late start N=38": the same code as a normal
+     - ``benches/logic_tb.sv``, case "late start N=38": the same code as a normal
        search
    * - C4
      - The bias current comes through rppd from the supply, so Icp and the VCO's fixed
@@ -225,7 +225,7 @@ acquire waveforms. These are its findings and where each is covered now.
      - minor
      - nbias is removed with L1. The restart is now a registered request that resets the
        sequencer, so the reset values are written once.
-     - ``rtl/band_select_tb.sv``; the other items as listed in ``signoff/pending``
+     - ``benches/logic_tb.sv``; the other items as listed in ``signoff/pending``
 
 Review of the plan revision
 ---------------------------
@@ -270,7 +270,7 @@ estimates. The findings changed the revision as listed.
      - serious
      - The confirming window is 60 to 68, symmetric about 64. A window as wide as 57 to 71
        was tried and accepts the late-start code at +10.5 %, so it was not taken.
-     - ``rtl/band_select_tb.sv``: "code 0 fast" (+5.9 %, released), "too fast" (+16 %,
+     - ``benches/logic_tb.sv``: "code 0 fast" (+5.9 %, released), "too fast" (+16 %,
        error), "late start" (restarts to the right code)
    * - V4
      - With 36 kOhm and 26 pF the phase margin with the 20 MHz sampling delay is 42

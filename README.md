@@ -23,7 +23,7 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit 60979e8, which has the same circuits, benches and configurations as this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model and the logic's benches are not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit 60979e8, which has the same circuits, benches and configurations as this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model's rows are not run yet. The logic bench is newer than that run, so its two rows come from `signoff sim` at typical on this landing. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,9 @@ The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (comm
 | power in lock at 960 MHz | at most 1.6 mW | 0.874 mW | | | extracted PFD and pump | met |
 | model_agreement | at most 20 % | | | | model | not built |
 | jitter (stretch), .noise estimate | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic, estimate | not met, gates nothing |
-| logic rows (search, bench, reset, slack, violations) | | | | | RTL, flow | not built |
+| logic_bench: failed directed tests of band_select around the model | 0 failures | 0 of 23 | | | RTL, `signoff sim` | met |
+| logic_reset: unknown output bits after reset | 0 | 0 at 9731 checks | | | RTL, `signoff sim` | met |
+| logic rows (search, slack, violations) | | | | | RTL, flow | not built |
 | division_ratio (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
 | band_search_release (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
 | latched_start (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
@@ -86,10 +88,13 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the reference at the bank gate at the 960 MHz operating point | `period_jitter_ps` |
 | `vcostart` | the supply ramped from zero in 100 ns with every node at zero, the VCO's threshold reference and ring after it | `reference_start_ns` |
+| `logic` | `rtl/band_select.sv` around the loop model in Icarus, at typical only, one run for each VCO table in `tests/cases/logic_*.params`: the reset test (rst_n asserted at power-up, in lock, in a count and with the VCO stopped, with fb undriven and ratio and range unknown or changing during reset, every output checked 1 ns after every reference edge) and 19 directed tests (typical, slow and fast tables, code 15, code 0, a VCO too fast for any code, fb stuck low, a start 13.5 us late, counts past 255 in a trial and in the final comparison, ratio and range changes during and after the search, reset during the search) | `failures`, `unknown_outputs`, `tests` |
 | `offset` (`signoff/pfd.toml`) | the drawn PFD driving the drawn pump with the core's 4 fF route loads, out held at 0.6 V; the skew at the PFD pins at which the net pump charge per period is zero | `static_phase_offset_ps`, `balance_skew_ps`, `icp_ua`, `reset_pulse_ps` |
 | `pump_ripple` (`signoff/chargepump.toml`, outside the rows) | the PFD driving the pump into the loop filter with aligned inputs | ripple, UP and DN charge and pulse starts |
 
 Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N over the time of four reference periods, stamped at the end of the window. The settling time is the instant, interpolated between two stamps, after which every window stays within 0.1 %. These measurements live in `tools/pllmeasure.py` with their tests in `tests/`. The 20 uA bias enters through one rppd resistor from the corner's supply (`benches/ibias_feed.spice`) in every bench.
+
+The logic bench (`benches/logic.py`, testbench `benches/logic_tb.sv`) takes the expected result of each directed test from the VCO table alone. It is the code whose frequency at the hold voltage is nearest N times 20 MHz, the lower one on a tie, or an error when that code's confirming count falls outside 60 to 68. A case in which one count of quantisation could change the result is refused, and it fails. The testbench gates the model's fb to make a VCO that is stuck or starts late, and it gives the model the last known value of each output of band_select, because the model stops on an unknown input. Run it with `make test-logic`, or with `signoff sim signoff/merpace.toml logic --corner typical`. The planted fault `fault_search_decision` (`tests/faults/search_decision.patch`) inverts the search's keep decision, and the logic_bench row must catch it.
 
 ## Layout
 
@@ -138,6 +143,7 @@ Measured in the clean-clone run above on 8 cores: 64 min 19 s of wall time and 4
 | lock | about 50 min | 4 trial codes 82 s, 3 tuning runs on the first divider cell 73 s, pre-run and 0.3 us finding run 759 s, then 0.8 us settling (1870 s with its pre-run) beside the 0.5 us locked run (1354 s) |
 | acquire | about 52 min | 4 trial codes 89 s, 1.35 us of closed loop 3063 s |
 | calibration, drift | the rest of the run | niced sweeps, 4 ngspice processes each |
+| logic, measured alone with `signoff sim` at typical, outside that run | 9 s | 8 Icarus runs in turn, the longest 4.0 s (the typical table's 10 tests), and 9 s of CPU time |
 
 Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s for the acquire run at typical, outside CI). A 36 ns VCO run on the whole divider took about 50 s; on the first divider cell it takes 10 to 13 s.
 
