@@ -44,6 +44,13 @@ reset
 dc vout 0.4 0.8 0.01
 let const.idn = -i(vout)
 
+* keep both sweeps in the run folder for the datasheet plot
+let up_current = const.iup
+let down_current = const.idn
+set wr_singlescale
+set wr_vecnames
+wrdata pump_sweep.data up_current down_current
+
 * figures
 setplot const
 let mismatch = 100*abs(iup - idn)/((iup + idn)/2)
