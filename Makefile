@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/merpace.toml
 BUILD   := build
 
-.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings clean
+.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings datasheet clean
 
 all: rtl
 
@@ -60,6 +60,10 @@ unit:
 # each block's shortest bench at the crossings, outside CI
 crossings: rtl
 	$(PYTHON) tools/crossings.py
+
+# datasheet plots from the last sign-off run of the core
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py $(BUILD)/signoff/merpace/spec
 
 # drawn cells, from their KLayout scripts
 layout: $(BUILD)/gds/pfd.gds $(BUILD)/gds/chargepump.gds

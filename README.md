@@ -75,6 +75,7 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | `make check` | runs the tests of the measurement code and of the band-select logic, then `signoff run` on the three configurations, and prints `signoff/pending` |
 | `make unit` | runs the block benches (PFD, divider, VCO) at the typical corner through `benches/blocks.toml`, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, and the lock bench at the rsil extremes, outside CI, and writes `build/crossings/crossings.md` |
+| `make datasheet` | draws the datasheet's plots (VCO against code, lock at typical, pump currents) into `doc/` with `tools/datasheet_plots.py` from the last sign-off run of the core, `build/signoff/merpace/spec` |
 
 `.ci/run` installs what these use (make from Debian, pytest, numpy and matplotlib from PyPI) and calls `make check`.
 
@@ -82,7 +83,7 @@ These commands do the work on a fresh machine with the tools of this workplace (
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples | `mismatch_pct`, `icp_ua` |
+| `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples, and each run keeps both sweeps in `pump_sweep.data` | `mismatch_pct`, `icp_ua` |
 | `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4, 0.6 and 0.8 V, the divider at the VCO's top speed, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max` |
 | `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, then side by side 0.8 us from 10 mV above it (settling) and 0.5 us from it (locked state), each with the first reference edge on the first fb edge; `locked_vctrl_v` is the locked run's mean over its last four reference periods | `settle_us`, `static_phase_offset_ps`, `offset_drift_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps` |
 | `acquire` | the search's trial codes, then 1.2 us of closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference | `frequency_error_pct`, `settle_us`, `hold_level_v` |
@@ -158,4 +159,4 @@ Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s 
 - **PFD reset pulse.** 338 ps at typical, 534 ps at slow_cold and 249 ps at fast_hot on the extracted PFD, against 250 to 350 ps.
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
 
-The VCO's design and its corner tables are in `doc/vco.rst`. The plan revision of this landing is in `doc/plan_revision.rst`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
+The Merpace datasheet gives the pins, the calibration procedure for each range and the results for a chip that instantiates the macro. The VCO's design and its corner tables are in `doc/vco.rst`. The plan revision of this landing is in `doc/plan_revision.rst`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
