@@ -45,7 +45,7 @@ The resistor is about 38 kOhm and gives 20 uA at 1.2 V and the typical corner. T
 
 ## Operation
 
-**Power-up.** Keep `rst_n` low while the supply ramps and until `ref` runs. While `rst_n` is low, `hold` is high, `band` is 0 and `align` is low. The VCO's own threshold reference must settle after the supply ramp, which the reference_startup row below checks.
+**Power-up.** Keep `rst_n` low while the supply ramps and until `ref` runs. While `rst_n` is low, `hold` is high, `band` is 0 and `align` is low. The VCO's threshold reference starts by itself after the supply ramp, which the reference_startup row below checks.
 
 **Hold.** While `hold` is high, the PFD is held in reset, so the pump is idle, and a switched rppd divider holds `vctrl` near 0.6 V. Every count of the search is therefore taken at the hold level.
 
@@ -138,13 +138,15 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resisto
 | phase_margin: least over every ratio, at the searched code's Kvco | at least 50 deg | FIGURE | FIGURE | FIGURE | model | CI run of FIGURE, `calibration` bench |
 | power: in lock at 960 MHz, bias included | at most 1.6 mW | FIGURE | n/a | n/a | extracted PFD and pump | CI run of FIGURE, `lock` bench |
 | model_agreement: model settling time against the transistors' | at most 20 % | FIGURE | FIGURE | FIGURE | model against extracted PFD and pump | CI run of FIGURE, `lock` bench |
-| jitter (stretch, gates nothing): free-running period jitter at 960 MHz, estimate from .noise | at most 0.5 ps | FIGURE | FIGURE | FIGURE | schematic VCO | CI run of FIGURE, `jitter` bench |
+| jitter (stretch, gates nothing): free-running period jitter at 960 MHz, estimate from .noise | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic VCO | `signoff sim signoff/merpace.toml jitter vcostart` on dc2c507 |
 | logic_search: band-select logic around the model with the corner's parameters, every ratio | 0 failures | FIGURE | FIGURE | FIGURE | RTL and model | CI run of FIGURE, `calibration` bench |
 | logic_bench: directed tests of the band-select logic around the model | 0 failures | 0 of 23 | n/a | n/a | RTL | `signoff sim signoff/merpace.toml logic flow` on dc2c507 |
 | logic_reset: unknown outputs after reset | 0 | 0 | n/a | n/a | RTL | `signoff sim signoff/merpace.toml logic flow` on dc2c507 |
 | logic_setup_slack: worst of the kit's slow and fast Liberty corners, 5 % derate | at least 0 ns | 13.909 ns | n/a | n/a | routed band-select logic | `signoff sim signoff/merpace.toml logic flow` on dc2c507 |
 | logic_hold_slack: worst of the same corners | at least 0 ns | 0.0947 ns | n/a | n/a | routed band-select logic | `signoff sim signoff/merpace.toml logic flow` on dc2c507 |
 | logic_violations: routing and DRC | 0 | 0 | n/a | n/a | routed band-select logic | `signoff sim signoff/merpace.toml logic flow` on dc2c507 |
+
+The stretch row jitter is missed at every corner, and it gates nothing.
 
 ### The project's own rows
 
@@ -158,13 +160,13 @@ These limits are the project's, not the specification's.
 | band_search_release: the search releases every ratio of both ranges | 0 failures | FIGURE | FIGURE | FIGURE | schematic VCO and RTL | CI run of FIGURE, `calibration` bench |
 | latched_start: the ring starts from the common-mode latch | 0 failures | FIGURE | FIGURE | FIGURE | schematic | CI run of FIGURE, `calibration` bench |
 | drift_coverage: code searched at one temperature extreme, locked at the other | at least 0 mV | FIGURE | n/a | n/a | schematic | CI run of FIGURE, `drift` bench |
-| reference_startup: VCO threshold reference after a 100 ns supply ramp | at most 1000 ns | FIGURE | FIGURE | FIGURE | schematic | CI run of FIGURE, `vcostart` bench |
+| reference_startup: VCO threshold reference after a 100 ns supply ramp | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic VCO | `signoff sim signoff/merpace.toml jitter vcostart` on dc2c507 |
 
 ### Drawn blocks
 
 | Row | Specification's limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| static_phase_offset (PFD configuration): skew at the PFD pins at which the UP and DN charges balance | at most 40 ps | FIGURE | FIGURE | FIGURE | extracted PFD and pump | CI run of FIGURE, `offset` bench |
+| static_phase_offset (PFD configuration): skew at the PFD pins at which the UP and DN charges balance | at most 40 ps | 0.49 ps | 23.5 ps | 13.6 ps | extracted PFD and pump | `signoff sim signoff/pfd.toml offset` on dc2c507 |
 | pump_mismatch (charge pump configuration): worst of 20 mismatch samples | at most 8 % | 2.65 % | 3.74 % | 3.10 % | extracted pump | `signoff sim signoff/chargepump.toml pump --corner typical,slow_cold,fast_hot` on dc2c507 |
 
 The charge pump configuration judges its row at typical only. The slow_cold and fast_hot figures above come from the same run with the corners given on the command line.
