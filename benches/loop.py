@@ -16,7 +16,7 @@ RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_US = 0.8
-LOCKED_US = 0.5
+LOCKED_US = 1.0
 ACQUIRE_US = 1.2
 PRERUN_NS = 80
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
@@ -124,9 +124,10 @@ def lock(env):
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
 
     # Settling from 10 mV above lock, and the locked state, side by side. Both start from the
-    # VCO's static tuning, which the locked run's mean control voltage matches to about 0.1 mV
-    # (it is printed): a closed-loop estimate of 0.3 us left 1.7 mV at slow_cold, whose R*C1
-    # tail outlasted the locked run (doc/notes/pump-ripple-channel-charge.rst).
+    # VCO's static tuning, which the locked run's mean control voltage matches to about 0.5 mV
+    # (both are printed). The pump's first event from an aligned start takes a few fC of extra
+    # DN charge, and at slow_cold the phase takes about 15 periods to recover from it, so the
+    # locked run lasts 1 us (doc/notes/pump-ripple-channel-charge.rst).
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(closed_loop, env, "lock", code, vtuned + 0.010, LOCK_US * 1e-6)
         locked = pool.submit(closed_loop, env, "locked", code, vtuned, LOCKED_US * 1e-6, True)

@@ -349,37 +349,60 @@ the 0.4 V level at fast_hot were not worked on.
 Closed loop
 ~~~~~~~~~~~
 
-The lock bench's locked run alone (the search's trial codes, the tuning runs, the 0.3 us
-finding run, then 0.5 us from the loop's own locked control voltage), with the skewed ring
-and the extracted PFD and pump, outside CI on 2026-12-23:
+The lock bench on the skewed ring with the extracted PFD and pump, run outside CI on
+2026-12-24 (``signoff sim signoff/merpace.toml lock`` at each corner on 245ce49, with the
+locked run still 0.5 us long and started from the VCO's static tuning):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Lock
      - Static phase offset
      - Offset drift, last eight periods
      - Ripple
      - Power
    * - typical
-     - 3.3 ps
-     - 7.3 ps
-     - 4.1 mV
+     - 0.238 us
+     - 2.3 ps
+     - 7.5 ps
+     - 4.0 mV
      - 0.900 mW
    * - slow_cold
-     - 99.6 ps
-     - 111.5 ps
-     - 8.0 mV
+     - 0.353 us
+     - 1.7 ps
+     - 83.7 ps
+     - 5.3 mV
      - 0.745 mW
    * - fast_hot
-     - 6.6 ps
-     - 24.9 ps
-     - 7.8 mV
+     - 0.212 us
+     - 15.6 ps
+     - 27.5 ps
+     - 7.4 mV
      - 1.126 mW
 
-The ripple meets the vctrl_ripple row at every corner, and the offset meets the 40 ps row
-at typical and fast_hot. At slow_cold the drift is larger than the offset itself, so the
-run has not settled and the figure is not the static offset. The locked run there starts
-from the finding run's mean control voltage, and with Icp of 28.5 uA the residual error
-decays more slowly than the 0.5 us run allows. The next step is a start that is closer to
-the lock, or a longer locked run at slow_cold only if its CPU time allows.
+The ripple meets the vctrl_ripple row at every corner, and the offset settles at typical
+and fast_hot. At slow_cold the run has not settled, and its 1.7 ps is a passing point of a
+phase that is still moving. The first pump event from an aligned start takes about 6.5 fC
+more DN charge than an event in lock, because the pump's inner nodes start from their
+operating point. Through R that slows the first period, so fb arrives 75 ps late at the
+next edge, and the phase then returns by a ratio of about 0.73 a period. A 0.6 us run from
+the same start, with C1 saved (outside CI), shows C1 itself within 0.3 mV of the tuned
+voltage throughout, and its skews of -17.7, -24.9 and -30.2 ps at the last three edges head
+for about -44 ps.
+
+Two starts were tried and dropped. The earlier bench took the start from a 0.3 us finding
+run, whose mean control voltage was still 1.7 mV off at slow_cold, and read 99.6 ps with
+111.5 ps of drift. Leading the first reference pulse by the first event's extra charge over
+Icp (230 ps at slow_cold) did not shorten the return (15.9 ps with 59.9 ps of drift at
+0.5 us). The locked run therefore starts from the tuned voltage and lasts 1 us at every
+corner, so that the return has about 15 periods before the last four. The finding run is
+gone, so the bench's longest chain is no longer than before.
+
+At slow_cold the 1 us run (outside CI, on the same commit with the longer run) settles at
+41.1 ps, mean of its last four periods, with 3.9 ps of drift over its last eight, 4.5 mV of
+ripple and a locked mean control voltage of 0.5751 V, equal to the tuned one. The skew moves
+by 0.1 ps over the last two periods. That is 1.1 ps over the 40 ps row, against 23.5 ps on
+the offset bench at 0.6 V and 22.9 ps there with the output held at 0.575 V, the lock point.
+The gap of about 18 ps between the drawn pump in the loop and on its bench was not found.
+This was the third attempt on the row, which stays open with this figure.

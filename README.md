@@ -81,7 +81,7 @@ These commands do the work on a fresh machine with the tools of this workplace (
 |---|---|---|
 | `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples | `mismatch_pct`, `icp_ua` |
 | `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4, 0.6 and 0.8 V, the divider at the VCO's top speed, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max` |
-| `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, then side by side 0.8 us from 10 mV above it (settling) and 0.5 us from it (locked state), each with the first reference edge on the first fb edge; `locked_vctrl_v` is the locked run's mean over its last four reference periods | `settle_us`, `static_phase_offset_ps`, `offset_drift_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps` |
+| `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, then side by side 0.8 us from 10 mV above it (settling) and 1 us from it (locked state), each with the first reference edge on the first fb edge; `locked_vctrl_v` is the locked run's mean over its last four reference periods | `settle_us`, `static_phase_offset_ps`, `offset_drift_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps` |
 | `acquire` | the search's trial codes, then 1.2 us of closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference | `frequency_error_pct`, `settle_us`, `hold_level_v` |
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the reference at the bank gate at the 960 MHz operating point | `period_jitter_ps` |
