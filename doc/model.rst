@@ -53,8 +53,8 @@ between these events: ``+icp_up`` while UP is set and ``-icp_dn`` while DN is se
 reference period therefore delivers one charge packet, ``icp_up`` times the UP width less
 ``icp_dn`` times the DN width, so no pump current needs a time step.
 
-``pulse_skew`` is the delay from a DN pulse's start to an UP pulse's start when the ref and fb
-edges coincide. The model delays the fb edge on its way to the DN flip-flop by that amount
+``pulse_skew`` is the time from an UP pulse's start to the DN pulse's start when the ref and
+fb edges coincide. The model delays the fb edge on its way to the DN flip-flop by that amount
 (or the ref edge, when the skew is negative), so both pulses still end together at the
 reset, as with a skew in the PFD's input paths. In lock the charge packet is zero, which
 gives a static phase offset of
@@ -146,6 +146,38 @@ non-zero exit.
 the schematic's nominal one with about 0.2 pF of pump, VCO and wire added to C2, its pump,
 reset pulse, hold and Kvco/f are round values near the typical corner, and its VCO points are
 the frequencies at 0.6 V that the typical calibration run printed.
+
+Parameters at each corner
+-------------------------
+
+The calibration and lock benches write a parameter file for their own corner from block runs
+that they make themselves, with the corner's models and the extracted PFD and pump
+(``tools/modelparams.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - ``icp_up``, ``icp_dn``
+     - the pump alone, UP and then DN held on, output at 0.6 V (operating points)
+   * - ``reset_pulse``, ``pulse_skew``
+     - the PFD driving the pump with coincident ref and fb edges, output at 0.6 V: the mean
+       width of upb and dn, and dn's rise less upb's fall, at the second edge
+   * - ``r``, ``c1``, ``c2``
+     - the loop filter with the pump's idle output and the 20 fF route on vctrl, in ac:
+       C1 + C2 from the admittance at 100 Hz, then the split that fits the admittance at 1 MHz,
+       checked against the admittance at 5 MHz within 10 %
+   * - ``hold_v``, ``r_hold``
+     - the VCO with its hold divider on and vctrl open, then loaded with 1 uA
+   * - VCO table
+     - calibration: every code at the hold level, and each searched code at 0.4, 0.6 and 0.8 V;
+       lock: the tuning runs of its searched code
+
+C2 includes the pump's output and the route but not the VCO's tuning gate, about 20 fF. At
+slow_cold, for example, the calibration run (outside CI, ``signoff sim signoff/merpace.toml
+calibration --corner slow_cold``) gave 28.3 and 28.4 uA, a reset pulse of 520 ps, 30.1 ps
+of skew, 27.2 kOhm, 39.8 pF and 0.478 pF, and a hold level of 0.593 V through 9.4 kOhm.
 
 Testbench and runner
 --------------------
@@ -258,9 +290,9 @@ T1 / 1.096 = 0.986 us, a little shorter than R·C1 itself, and the fast one 94 n
 The model figures come from the model with the hand-made typical parameter set, in the run
 ``python3 tools/loopmodel.py tests/cases/model_typical.params build/model --sweep``. Its
 tail is fitted to ln|t_fb - t_ref| from 1 to 4 us of a 5 us acquisition. The model's tail is
-1.7 % longer than the continuous-time value. A linear loop that delivers one charge packet a
-reference period has a tail of 1.002 us, so the difference comes from that sampling (the
-crossover is 9 % of the reference frequency), which the continuous-time equations leave out.
+1.7 % longer than the continuous-time value. The model delivers one charge packet a reference
+period, and with the crossover at 9 % of the reference frequency a difference of that size is
+expected from the sampling, which the continuous-time equations leave out.
 
 The same run searched every ratio of both ranges. Every search released without an error,
 and the loop locked between 0.563 V (range 1, N = 49) and 0.650 V (range 0, N = 35).

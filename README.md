@@ -84,8 +84,9 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | Bench | What it runs | Figures |
 |---|---|---|
 | `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples, and each run keeps both sweeps in `pump_sweep.data` | `mismatch_pct`, `icp_ua` |
-| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4, 0.6 and 0.8 V, the divider at the VCO's top speed, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max` |
-| `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, then side by side 0.8 us from 10 mV above it (settling) and 1 us from it (locked state), each with the first reference edge on the first fb edge; `locked_vctrl_v` is the locked run's mean over its last four reference periods | `settle_us`, `static_phase_offset_ps`, `offset_drift_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps` |
+| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4, 0.6 and 0.8 V, the divider at the VCO's top speed, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, the phase margin of every ratio with the Kvco of its searched code at its lock voltage, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_phase_margin_deg`, `logic_failures` |
+| `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, then side by side 0.8 us from 10 mV above it (settling) and 1 us from it (locked state), each with the first reference edge on the first fb edge; `locked_vctrl_v` is the locked run's mean over its last four reference periods; the loop model from the same start, on this corner's block runs and the tuning runs' points | `settle_us`, `static_phase_offset_ps`, `offset_drift_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `model_settle_us`, `model_error_pct` |
+| `margin` | the pump's Icp and the loop filter's R, C1 and C2 from block runs at the corner, then the loop model's phase margin for every ratio of both ranges at Kvco/f of 0.30 and 0.60 /V | `phase_margin_deg`, `crossover_mhz` |
 | `acquire` | the search's trial codes, then 1.2 us of closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference | `frequency_error_pct`, `settle_us`, `hold_level_v` |
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the reference at the bank gate at the 960 MHz operating point | `period_jitter_ps` |
@@ -98,6 +99,8 @@ These commands do the work on a fresh machine with the tools of this workplace (
 Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N over the time of four reference periods, stamped at the end of the window. The settling time is the instant, interpolated between two stamps, after which every window stays within 0.1 %. These measurements live in `tools/pllmeasure.py` with their tests in `tests/`. The 20 uA bias enters through one rppd resistor from the corner's supply (`benches/ibias_feed.spice`) in every bench.
 
 The logic bench (`benches/logic.py`, testbench `benches/logic_tb.sv`) takes the expected result of each directed test from the VCO table alone. It is the code whose frequency at the hold voltage is nearest N times 20 MHz, the lower one on a tie, or an error when that code's confirming count falls outside 60 to 68. A case in which one count of quantisation could change the result is refused, and it fails. The testbench gates the model's fb to make a VCO that is stuck or starts late, and it gives the model the last known value of each output of band_select, because the model stops on an unknown input. Run it with `make test-logic`, or with `signoff sim signoff/merpace.toml logic --corner typical`. The planted fault `fault_search_decision` (`tests/faults/search_decision.patch`) inverts the search's keep decision, and the logic_bench row must catch it.
+
+The loop model (`rtl/pll_model.sv`, described in the Merpace loop model document, `doc/model.rst`) takes its parameters at each corner from block runs that the calibration and lock benches make themselves through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (`tools/modelparams.py`): UP and DN currents with the output at 0.6 V, the reset pulse and the DN-after-UP skew of the extracted PFD driving the extracted pump, R, C1 and C2 fitted to the admittance of the loop filter with the pump's idle output and the route on vctrl, and the hold divider's voltage and Thevenin resistance. The VCO's table is the calibration's own: the searched codes' tuning at 0.4, 0.6 and 0.8 V, and every other code at the hold level with the mean Kvco/f. Benches share no results. The `margin` bench runs the same filter and pump fits and gives the own row filter_margin, the least phase margin over the VCO gain span that calibration measured at the three corners. It carries the planted fault `fault_filter_value` (`tests/faults/filter_value.patch`, C1 drawn a decade low), which must take the margin below 50 degrees.
 
 ## Layout
 
