@@ -83,7 +83,7 @@ The logic in `rtl/band_select.sv` does the following, counted in rising edges of
 4. **Confirming count.** One more 64-period count at the chosen code must lie within 60 to 68, which is about 6 % either side of the target to within one count. If it does, the logic goes on to align. If not, the search starts again at the trial bits without the wait, and after the third failed search the logic raises `error`.
 5. **Align and release.** `align` is high for 2 periods, `hold` falls half a period after `align` falls, and `done` rises one period after that edge.
 
-The counter runs in the `fb` domain. Its window is synchronized into that domain by two flip-flops, and the counter saturates at 255.
+The counter runs in the `fb` domain. Its window is synchronized into that domain by two flip-flops, and the counter saturates at 255. Because the window reaches the counter two `fb` periods late, the count is only sure to be static at the read if `fb` runs above 10 MHz during a count. The slowest `fb` that the search meets at the CI corners is about 15 MHz (code 0 of range 0 at N = 32, slow_cold, 486 MHz at the hold level, schematic VCO, from `signoff sim signoff/merpace.toml calibration --corner slow_cold` outside CI on 2026-12-24).
 
 ### Time to done
 
