@@ -23,19 +23,19 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (commit 60979e8, which has the same circuits, benches and configurations as this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model and the logic's benches are not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit b27df64, this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The real-number model and the logic's benches are not written yet. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Status |
 |---|---|---|---|---|---|---|
-| loop_typical, loop_corners: frequency error after acquisition, N = 48 | at most 0.1 % | 0.0085 % | 0.0807 % | 0.0523 % | extracted PFD and pump | met |
+| loop_typical, loop_corners: frequency error after acquisition, N = 48 | at most 0.1 % | 0.0228 % | 0.0789 % | 0.0528 % | extracted PFD and pump | met |
 | acquisition | at most 1.5 us | | | | model | not built |
-| lock: settling from 10 mV above lock | at most 0.6 us | 0.231 us | 0.341 us | 0.235 us | extracted PFD and pump | met |
-| static_phase_offset | at most 40 ps | 118.2 ps | 282.0 ps | 98.2 ps | extracted PFD and pump | not met |
-| vctrl_ripple (own row) | at most 10 mV | 75.0 mV | 48.7 mV | 94.3 mV | extracted PFD and pump | not met |
+| lock: settling from 10 mV above lock | at most 0.6 us | 0.238 us | 0.353 us | 0.212 us | extracted PFD and pump | met |
+| static_phase_offset | at most 40 ps | 1.76 ps | 41.07 ps | 15.16 ps | extracted PFD and pump | not met at slow_cold, attempt 3 of 3 |
+| vctrl_ripple (own row) | at most 10 mV | 3.97 mV | 4.46 mV | 7.43 mV | extracted PFD and pump | met |
 | coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 156.4 mV | 109.8 mV | 152.7 mV | schematic | met |
-| pump_mismatch: worst of 20 samples | at most 8 % | 2.99 % | 5.07 % | 3.30 % | extracted pump | met |
+| pump_mismatch: worst of 20 samples | at most 8 % | 2.65 % | 3.74 % | 3.10 % | extracted pump | met |
 | phase_margin | at least 50 deg | | | | model | not built |
-| power in lock at 960 MHz | at most 1.6 mW | 0.874 mW | | | extracted PFD and pump | met |
+| power in lock at 960 MHz | at most 1.6 mW | 0.900 mW | | | extracted PFD and pump | met |
 | model_agreement | at most 20 % | | | | model | not built |
 | jitter (stretch), .noise estimate | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic, estimate | not met, gates nothing |
 | logic rows (search, bench, reset, slack, violations) | | | | | RTL, flow | not built |
@@ -44,10 +44,10 @@ The figures below come from one clean-clone run of `.ci/run` on 2026-12-23 (comm
 | latched_start (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
 | drift_coverage (own row, tt and 1.2 V) | at least 0 mV | 57.9 mV | | | schematic | met |
 | reference_startup (own row) | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic | met |
-| pfd.toml: static_phase_offset at the balance of UP and DN charge | at most 40 ps | 74.9 to 226.3 ps over the corners, worst at slow_cold | | | extracted PFD and pump | not met |
-| chargepump.toml: pump_mismatch, DRC, LVS, faults | | 2 of 2 rows, both faults caught | | | extracted pump | SIGNOFF PASS |
+| pfd.toml: static_phase_offset at the balance of UP and DN charge | at most 40 ps | 0.49 ps | 23.5 ps | 13.6 ps | extracted PFD and pump | SIGNOFF PASS |
+| chargepump.toml: pump_mismatch, DRC, LVS, faults | | 2.65 % at typical, both faults caught | | | extracted pump | SIGNOFF PASS |
 
-With the skewed ring (`doc/notes/vco-slow-cold-headroom.rst`) the search releases every ratio of both ranges at every corner. The searched code for N = 48 is 4 at typical, 7 at slow_cold and 3 at fast_hot, and the loop's own locked control voltage is 0.606, 0.576 and 0.565 V, with Kvco/f of 0.49, 0.42 and 0.56 /V there. The hold level is 0.593, 0.593 and 0.604 V. Icp is 39.9, 28.5 and 52.8 uA (calibration). The static phase offset and the ripple come from the pump: its DN mirror takes its channel charge from its cascode node, so the DN side delivers too little charge inside a reference period and the loop holds a standing skew of about 100 to 300 ps (`doc/notes/pump-ripple-channel-charge.rst`). The offset drift over the last eight reference periods of the locked run is 17, 36 and 18 ps. Acquire now runs 1.2 us, and at slow_cold its error at the end of the run, 0.081 %, is close to the 0.1 % limit, though the loop is within 0.1 % from 0.53 us after the release.
+The searched code for N = 48 is 4 at typical, 7 at slow_cold and 3 at fast_hot, and the locked run's mean control voltage is 0.6068, 0.5751 and 0.5648 V, equal to the VCO's static tuning to 0.1 mV, with Kvco/f of 0.49, 0.42 and 0.56 /V there. The hold level is 0.593, 0.593 and 0.604 V. Icp is 40.1, 28.3 and 53.6 uA (calibration). The pump with both output paths cascoded alike and both idle sources parked on vdd/2 brings the ripple under 10 mV and the offset to 1.8 ps at typical and 15.2 ps at fast_hot. At slow_cold the loop settles at 41.1 ps, 1.1 ps over the row, while the offset bench balances the same drawn PFD and pump at 23.5 ps (`doc/notes/pump-ripple-channel-charge.rst`). The locked run now lasts 1 us from the tuned voltage, and its offset moves by 0.07, 3.9 and 0.13 ps over its last eight reference periods. At slow_cold the acquire run's error at its end, 0.079 %, is close to the 0.1 % limit, though the loop is within 0.1 % from 0.54 us after the release.
 
 ![Lock at typical](doc/lock_typical.png)
 
@@ -131,21 +131,21 @@ The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a stat
 
 ## Run time
 
-Measured in the clean-clone run above on 8 cores: 64 min 19 s of wall time and 425 CPU minutes (user and system time of the whole `.ci/run`), with every bench and corner running. Three closed-loop runs of the lock bench's locked state ran beside it on the same 8 cores for about 40 minutes of that time, so the wall time is longer than CI alone would take. The run before it, of commit b4780ca, took 48 min 12 s and 374 CPU minutes with nothing beside it. Neither meets the 30 minutes aimed at, and the CPU time is about 1.8 times what a machine with two cores could give in the same time. The core's configuration asks for 12 jobs so that its nine closed loops start at once, and the sweeps of calibration and drift run their ngspice processes at a lower priority beside them. The PFD's and the pump's configurations run beside the core's, one job each.
+Measured in the clean-clone run above on 8 cores with nothing else running: 50 min 32 s of wall time and 387 CPU minutes (user and system time of the whole `.ci/run`), with every bench and corner running. The run before it, of commit 60979e8, took 64 min 19 s with three closed loops beside it. The wall time meets the 60 minutes, not the 30 aimed at, and the CPU time is about 1.6 times what a machine with two cores could give in 120 minutes. The core's configuration asks for 12 jobs so that its nine closed loops start at once, and the sweeps of calibration and drift run their ngspice processes at a lower priority beside them. The PFD's and the pump's configurations run beside the core's, one job each.
 
-| Bench at typical, in the clean-clone run of 60979e8 | Wall time | Of which |
+| Bench at typical, in the clean-clone run of b27df64 | Wall time | Of which |
 |---|---|---|
-| lock | about 50 min | 4 trial codes 82 s, 3 tuning runs on the first divider cell 73 s, pre-run and 0.3 us finding run 759 s, then 0.8 us settling (1870 s with its pre-run) beside the 0.5 us locked run (1354 s) |
-| acquire | about 52 min | 4 trial codes 89 s, 1.35 us of closed loop 3063 s |
+| lock | about 31 min | 4 trial codes 72 s in parallel, 3 tuning runs on the first divider cell 61 s, then 0.8 us settling (1590 s with its pre-run) beside the 1 us locked run (1803 s with its pre-run) |
+| acquire | about 41 min | 4 trial codes 74 s, 1.2 us of closed loop 2411 s |
 | calibration, drift | the rest of the run | niced sweeps, 4 ngspice processes each |
 
 Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s for the acquire run at typical, outside CI). A 36 ns VCO run on the whole divider took about 50 s; on the first divider cell it takes 10 to 13 s.
 
 ## Budgets that the design still contradicts
 
-- **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.5 uA at slow_cold, 39.9 uA at typical and 52.8 uA at fast_hot (calibration, extracted pump, clean-clone run of 60979e8). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
+- **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.1 uA at typical and 53.6 uA at fast_hot (calibration, extracted pump, clean-clone run of b27df64). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
 - **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8, schematic VCO). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (VCO runs on the schematic, outside CI) (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
-- **Pump ripple and offset.** The mirrors' own channel charge, not the switch timing, makes the ripple and the DN charge deficit (`doc/notes/pump-ripple-channel-charge.rst`).
+- **Pump offset at slow_cold.** With both output paths cascoded alike the ripple is met at every corner, but the loop settles at 41.1 ps at slow_cold, about 18 ps more than the offset bench gives for the same drawn blocks, and the cause of that gap was not found (`doc/notes/pump-ripple-channel-charge.rst`).
 - **PFD reset pulse.** 338 ps at typical, 534 ps at slow_cold and 249 ps at fast_hot on the extracted PFD, against 250 to 350 ps.
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
 
