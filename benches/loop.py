@@ -186,7 +186,7 @@ def lock(env):
     print(f"vctrl_ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_settle_us = {model_settle:.4f}")
-    print(f"model_error_pct = {100 * abs(model_settle - settle) / settle:.2f}")
+    print(f"model_error_pct = {100 * abs(model_settle - settle * 1e6) / (settle * 1e6):.2f}")
 
 
 def acquire(env):
