@@ -15,7 +15,7 @@ import spicerun  # noqa: E402
 import vcochar  # noqa: E402
 
 RANGES = {0: range(32, 48), 1: range(45, 64)}
-TUNING_POINTS = (0.4, 0.6, 0.8)
+TUNING_POINTS = (0.4, 0.8)
 WINDOW = (0.4, 0.8)
 DIVIDER_RATIOS = (32, 33, 34, 36, 40, 47, 63)
 ACQUIRE_N = 48
@@ -29,7 +29,8 @@ WORKERS = 4
 def in_parallel(env, batches):
     """Frequencies for several batches of points, one ngspice process each."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(vcochar.frequencies, env, points, prefix) for prefix, points in batches]
+        jobs = [pool.submit(vcochar.frequencies, env, points, prefix, window=vcochar.SWEEP)
+                for prefix, points in batches]
         return [job.result() for job in jobs]
 
 
@@ -58,11 +59,10 @@ def slope_at(tuning, volts):
     return pllmeasure.log_frequency_ratio(tuning[points[k + 1]], tuning[points[k]], points[k + 1], points[k])
 
 
-def model_figures(env, table, tuning, searched, kvco, up, down):
+def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
     """Acquisition, least phase margin and the logic's search around the model, with this corner's blocks."""
     reset_pulse, pulse_skew = modelparams.pfd_pulses(env)
     r, c1, c2 = modelparams.filter_values(env)
-    hold_v, r_hold = modelparams.hold_source(env)
     print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, reset {reset_pulse * 1e12:.0f} ps, "
           f"skew {pulse_skew * 1e12:.1f} ps, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
           f"hold {hold_v:.4f} V through {r_hold / 1e3:.2f} kOhm", flush=True)
@@ -103,13 +103,17 @@ def model_figures(env, table, tuning, searched, kvco, up, down):
     return acquisition, least[0], failures
 
 
-def divider_run(env, n):
-    """Input periods between divided edges for one ratio, with the VCO at its top speed."""
+def divider_run(env, n, slowest_hz):
+    """Input periods between divided edges for one ratio, with the VCO at its top speed.
+
+    The run lasts for three and a half divided periods at slowest_hz after align falls at 3 ns,
+    which leaves two whole periods after the first 10 ns.
+    """
     point = {"code": 15, "range": 1, "vctrl": env["vdd"]}
     prefix = f"divider_{n}"
     deck = os.path.join(env["dir"], prefix + ".spice")
     spicerun.write_deck(deck, f"divider at top speed, ratio {n}", env, vcochar.circuit(env["vdd"], n - 32, divider=True),
-                        vcochar.control([point], env["vdd"], prefix, run_ns=10.0 + 3.3 * n, saves="out fb"),
+                        vcochar.control([point], env["vdd"], prefix, run_ns=10.0 + 3.5e9 * n / slowest_hz, saves="out fb"),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600, vcochar.NICENESS)
     data = pllmeasure.read_wrdata(os.path.join(env["dir"], prefix + "_0.data"))
@@ -122,10 +126,10 @@ def divider_run(env, n):
     return len(counts) >= 2 and all(count == n for count in counts)
 
 
-def divider_check(env):
+def divider_check(env, slowest_hz):
     """Ratios that exercise every cell's swallow, at the VCO's top speed; returns the number wrong."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        good = list(pool.map(lambda n: divider_run(env, n), DIVIDER_RATIOS))
+        good = list(pool.map(lambda n: divider_run(env, n, slowest_hz), DIVIDER_RATIOS))
     return good.count(False)
 
 
@@ -175,28 +179,34 @@ def main():
     searched = {(high, n): band for high, n, done, error, band in results if done and not error}
     failed = [(high, n) for high, n, done, error, band in results if not done or error]
 
-    # tuning of each returned code over the control window
+    # tuning of each returned code at the window's edges, with its hold-level point between them
+    hold_v, r_hold = modelparams.hold_source(env)
+    print(f"  hold level {hold_v:.4f} V", flush=True)
     codes = sorted(set((high, band) for (high, _), band in searched.items()))
     tune_points = [{"code": code, "range": high, "vctrl": v} for high, code in codes for v in TUNING_POINTS]
     batches = split(tune_points, "tune", WORKERS)
-    tuning = {key: {} for key in codes}
+    tuning = {key: {hold_v: table[key]} for key in codes}
     for (_, points), values in zip(batches, in_parallel(env, batches)):
         for point, value in zip(points, values):
             tuning[(point["range"], point["code"])][point["vctrl"]] = value
 
+    # locked_voltage fails on a code whose three points are not monotonic
     margins = []
     for (high, n), band in sorted(searched.items()):
         volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
         margin = min(volts - WINDOW[0], WINDOW[1] - volts)
         margins.append(margin)
         print(f"  range {high}, ratio {n}: code {band}, locks at {volts:.3f} V, margin {margin * 1e3:.0f} mV")
-    kvco = [pllmeasure.log_frequency_ratio(t[high], t[low], high, low) for t in tuning.values()
-            for low, high in zip(TUNING_POINTS[:-1], TUNING_POINTS[1:])]
+    kvco = []
+    for points in tuning.values():
+        volts = sorted(points)
+        kvco += [pllmeasure.log_frequency_ratio(points[high], points[low], high, low)
+                 for low, high in zip(volts[:-1], volts[1:])]
 
     up, down = modelparams.pump_currents(env)
-    divider_errors = divider_check(env)
+    divider_errors = divider_check(env, table[(1, 15)])
     startup_failures = startup_check(env)
-    model = None if failed else model_figures(env, table, tuning, searched, kvco, up, down)
+    model = None if failed else model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold)
 
     print(f"search_failures = {len(failed)}")
     if failed:

@@ -17,15 +17,15 @@ import vcochar  # noqa: E402
 RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
-LOCK_US = 0.8
-LOCKED_US = 1.0
-ACQUIRE_US = 1.2
-PRERUN_NS = 80
+LOCK_US = 0.6
+LOCKED_PERIODS = 11
+ACQUIRE_US = 0.8
+PRERUN_NS = 66
+MOVEMENT_PERIODS = 8
+PUMP_PORTS = ("upb", "dn", "out", "ibias", "vdd", "vss")
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
 RING_KICK = ".ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={vdd}"
 SAVED = "ref fb vctrl"
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                         "sg13g2_stdcell.spice")
 
 
 def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE):
@@ -86,12 +86,43 @@ def plot(data, fb_edges, path, release_s, title):
     figure.savefig(path, dpi=90)
 
 
-def closed_loop(env, name, code, vstart, run_s, current=False):
-    """The core from vstart on C1 and C2, with the first reference edge on the first divided edge."""
+def pump_state(env, vout, skew_s):
+    """Inner node voltages of the pump 3 ns after an event, once its events at skew_s have repeated.
+
+    The PFD drives the pump with the reference and fb through 50 ohm, fb lagging by skew_s, and the
+    output held at vout, for six events. The bias and park nodes keep part of each event for longer
+    than a reference period, so a loop that starts from their operating point sees a first event
+    unlike the rest.
+    """
+    vdd, work = env["vdd"], env["dir"]
+    nodes = spicerun.subcircuit_nodes(env["netlist"], "chargepump", PUMP_PORTS)
+    body = "\n".join([
+        f"Vdd vdd 0 {vdd}", "Xfeed ibias vdd 0 ibias_feed",
+        f"Vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)", "Rref ref_src ref 50",
+        f"Vfb fb_src 0 pulse(0 {vdd} {10e-9 + skew_s:.6e} 100p 100p 24.9n 50n)", "Rfb fb_src fb 50",
+        f"Vhold hold_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)", "Rhold hold_src hold 1k",
+        "Xpfd ref fb hold upb dn vdd 0 pfd", "Cwupb upb 0 4f", "Cwdn dn 0 4f",
+        "Xcp upb dn out ibias vdd 0 chargepump", f"Vout out 0 {vout:.5f}",
+    ])
+    names = ["ibias"] + [f"xcp.{node}" for node in nodes]
+    control = "\n".join(["save " + " ".join(f"v({name})" for name in names), "tran 5p 264n 0 10p"]
+                         + [f"meas tran state_{index} find v({name}) at=263n" for index, name in enumerate(names)])
+    deck = os.path.join(work, "pump_state.spice")
+    spicerun.write_deck(deck, "pump state", env, body, control, includes=("benches/ibias_feed.spice",))
+    output = spicerun.run_ngspice(deck, os.path.join(work, "pump_state.log"), 900)
+    values = spicerun.figures(output, [f"state_{index}" for index in range(len(names))])
+    return {("xpll." + name if name.startswith("xcp.") else name): values[f"state_{index}"]
+            for index, name in enumerate(names)}
+
+
+def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state=None):
+    """The core from vstart on C1 and C2, with the first reference edge skew_s before the first divided edge."""
     vdd, work = env["vdd"], env["dir"]
     align_fall = 3e-9
     start = [f".ic v(vctrl)={vstart:.5f} v(xpll.xlf.nz)={vstart:.5f}", PFD_RESET_STATE.format(vdd=vdd),
              "Vhold hold 0 0", f"Valign align 0 pwl(0 {vdd} {align_fall:.4e} {vdd} {align_fall + 100e-12:.4e} 0)"]
+    if state:
+        start.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(state.items())))
     includes = ("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice")
 
     # find the first divided edge after align falls, reference held low
@@ -106,9 +137,9 @@ def closed_loop(env, name, code, vstart, run_s, current=False):
         raise pllmeasure.MeasurementError(f"{name} pre-run gave no divided edge")
     print(f"  {name}: first divided edge {first_fb[0] * 1e9:.3f} ns", flush=True)
 
-    # closed loop from the aligned start
+    # closed loop from that start
     deck = os.path.join(work, f"{name}.spice")
-    body = core(vdd, code) + start + [reference(vdd, first_fb[0])]
+    body = core(vdd, code) + start + [reference(vdd, first_fb[0] - skew_s)]
     spicerun.write_deck(deck, name, env, "\n".join(body), transient(run_s, SAVED, f"{name}.data", current),
                         includes=includes)
     spicerun.run_ngspice(deck, os.path.join(work, f"{name}.log"), 3 * 3600)
@@ -116,6 +147,14 @@ def closed_loop(env, name, code, vstart, run_s, current=False):
     ref_edges = pllmeasure.edges(data["time"], data["v(ref)"], vdd / 2)
     fb_edges = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
     return data, ref_edges, fb_edges
+
+
+def offset_balance(env):
+    """Skew fb - ref at which the PFD and pump balance their charge, from the offset bench's own deck."""
+    deck = os.path.join(env["dir"], "offset.spice")
+    spicerun.write_bench_deck(deck, env, "benches/offset.spice")
+    output = spicerun.run_ngspice(deck, os.path.join(env["dir"], "offset.log"), 1800)
+    return spicerun.figures(output, ("balance_skew_ps",))["balance_skew_ps"] * 1e-12
 
 
 def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
@@ -147,30 +186,39 @@ def lock(env):
     vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
     model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
+    balance = offset_balance(env)
+    print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
+    state = pump_state(env, vtuned, balance)
 
-    # Settling from 10 mV above lock, and the locked state, side by side. Both start from the
-    # VCO's static tuning, which the locked run's mean control voltage matches to about 0.5 mV
-    # (both are printed). The pump's first event from an aligned start takes a few fC of extra
-    # DN charge, and at slow_cold the phase takes about 15 periods to recover from it, so the
-    # locked run lasts 1 us (doc/notes/pump-ripple-channel-charge.rst).
+    # Settling from 10 mV above lock, with ref on the first fb edge, and the locked state beside it.
+    # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
+    # at the offset bench's balance and the pump's slow nodes as they stand between events.
+    period = 1 / pllmeasure.REFERENCE_HZ
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(closed_loop, env, "lock", code, vtuned + 0.010, LOCK_US * 1e-6)
-        locked = pool.submit(closed_loop, env, "locked", code, vtuned, LOCKED_US * 1e-6, True)
+        locked = pool.submit(closed_loop, env, "locked", code, vtuned, (LOCKED_PERIODS + 1.2) * period, True,
+                             balance, state)
         data, ref_edges, fb_edges = settling.result()
         held, held_ref, held_fb = locked.result()
 
+    # settling, and the phase error left in the four periods after its window
     end = data["time"][-1]
     skew = fb_edges[0] - ref_edges[0]
     settle = pllmeasure.settle_time(fb_edges, RATIO_N, end, start_time=ref_edges[0])
+    shown = (end - (ref_edges[0] + settle)) / period
+    if shown < pllmeasure.WINDOW_PERIODS:
+        raise pllmeasure.MeasurementError(f"the run shows only {shown:.1f} periods after settling")
+    phase_error = pllmeasure.phase_error_after(ref_edges, fb_edges, ref_edges[0] + settle, end)
     plot(data, fb_edges, os.path.join(work, "lock.png"), ref_edges[0], f"lock, {env['name']}")
 
-    # offset, ripple and power over the last four reference periods of the locked run
+    # offset, its movement, ripple and power at the end of the locked run
     end = held["time"][-1]
-    window = 4 / pllmeasure.REFERENCE_HZ
+    window = pllmeasure.WINDOW_PERIODS * period
+    skews = pllmeasure.period_skews(held_ref, held_fb, end)
+    print("  locked run, fb - ref per period (ps): " + " ".join(f"{value * 1e12:.2f}" for value in skews),
+          flush=True)
     offset = pllmeasure.static_phase_offset(held_ref, held_fb, end)
-    earlier_end = held_ref[-5] + 0.5 * window / 4
-    earlier = pllmeasure.static_phase_offset(held_ref[held_ref < earlier_end], held_fb[held_fb < earlier_end],
-                                             earlier_end)
+    movement = pllmeasure.offset_movement(held_ref, held_fb, end, MOVEMENT_PERIODS)
     ripple = pllmeasure.peak_to_peak(held["time"], held["v(vctrl)"], end - window, end)
     power = mean_power(held, vdd, end - window, end)
     held_window = held["time"] >= end - window
@@ -181,8 +229,12 @@ def lock(env):
     print(f"searched_code = {code}")
     print(f"kvco_over_f = {slope:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"settled_phase_error_ps = {abs(phase_error) * 1e12:.1f}")
     print(f"static_phase_offset_ps = {abs(offset) * 1e12:.2f}")
-    print(f"offset_drift_ps = {abs(offset - earlier) * 1e12:.2f}")
+    print(f"locked_skew_ps = {offset * 1e12:.2f}")
+    print(f"bench_balance_ps = {balance * 1e12:.2f}")
+    print(f"offset_gap_ps = {abs(offset - balance) * 1e12:.2f}")
+    print(f"offset_movement_ps = {movement * 1e12:.2f}")
     print(f"vctrl_ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_settle_us = {model_settle:.4f}")
@@ -198,7 +250,8 @@ def acquire(env):
 
     # kit flip-flops clocked by the buffered reference release align on a rising edge and hold on the next falling one
     first_ref = 10e-9
-    release_request = first_ref + 2 * 50e-9 + 12.5e-9
+    release_request = first_ref + 12.5e-9
+    release = first_ref + 50e-9
     body = core(vdd, code) + [
         reference(vdd, first_ref),
         f".ic v(xpll.xlf.nz)={level:.4f} v(vctrl)={level:.4f}",
@@ -212,8 +265,9 @@ def acquire(env):
     ]
     deck = os.path.join(work, "acquire.spice")
     spicerun.write_deck(deck, "acquire", env, "\n".join(body),
-                        transient(ACQUIRE_US * 1e-6 + 150e-9, SAVED + " align hold", "acquire.data"),
-                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice", KIT_CELLS))
+                        transient(release + ACQUIRE_US * 1e-6, SAVED + " align hold", "acquire.data"),
+                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice",
+                                  spicerun.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")))
     spicerun.run_ngspice(deck, os.path.join(work, "acquire.log"), 3 * 3600)
     data = pllmeasure.read_wrdata(os.path.join(work, "acquire.data"))
     end = data["time"][-1]

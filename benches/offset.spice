@@ -32,16 +32,21 @@ set num_threads=1
 save vdd ref fb upb dn i(vout)
 
 * Each run gives the net charge into out over the third period (positive is UP) and the skew
-* at the pins. The slope comes from runs at -30 ps and +30 ps, because the charge of nearby
-* skews differs by little more than the solver's noise. A third run at the estimate refines it.
+* at the pins. The slope comes from runs 30 ps apart, because the charge of nearby skews
+* differs by little more than the solver's noise. A third run at the estimate refines it.
+* The first run has coincident inputs and gives the drive skew at the pump's pins.
 let skews = vector(3)*0
 let charges = vector(3)*0
 let run = 0
-let trial = -30e-12
+let trial = 0
 let slope = 0
 let balance = 0
 let upb_width = 0
 let dn_width = 0
+let drive_skew = 0
+let drive_now = 0
+let release_skew = 0
+let release_now = 0
 
 while run < 3
   let source_skew = trial
@@ -63,6 +68,8 @@ while run < 3
   let const.charges[const.run] = charge
   let const.upb_width = upb_rise - upb_fall
   let const.dn_width = dn_fall - dn_rise
+  let const.drive_now = dn_rise - upb_fall
+  let const.release_now = dn_fall - upb_rise
   let pin_skew_ps = (fb_edge - ref_edge)*1e12
   let charge_fc = charge*1e15
   echo "pin skew $&pin_skew_ps ps, charge $&charge_fc fC"
@@ -70,7 +77,9 @@ while run < 3
   * next trial
   setplot const
   if run = 0
-    let trial = 30e-12
+    let drive_skew = drive_now
+    let release_skew = release_now
+    let trial = -30e-12
   end
   if run = 1
     let slope = (charges[1] - charges[0])/(skews[1] - skews[0])
@@ -89,6 +98,8 @@ let balance_skew_ps = balance*1e12
 let icp_ua = slope*1e6
 let reset_upb_ps = upb_width*1e12
 let reset_dn_ps = dn_width*1e12
+let drive_skew_ps = drive_skew*1e12
+let release_skew_ps = release_skew*1e12
 let reset_pulse_ps = (upb_width + dn_width)/2*1e12
 echo "static_phase_offset_ps = $&static_phase_offset_ps"
 echo "balance_skew_ps = $&balance_skew_ps"
@@ -96,5 +107,7 @@ echo "icp_ua = $&icp_ua"
 echo "reset_pulse_ps = $&reset_pulse_ps"
 echo "reset_upb_ps = $&reset_upb_ps"
 echo "reset_dn_ps = $&reset_dn_ps"
+echo "drive_skew_ps = $&drive_skew_ps"
+echo "release_skew_ps = $&release_skew_ps"
 .endc
 .end

@@ -84,21 +84,39 @@ XMrb_n2 reset_b hold vss vss sg13_lv_nmos w=4u l=0.13u
 XMrb_p1 rb_x hold vdd vdd sg13_lv_pmos w=16u l=0.13u
 XMrb_p2 reset_b reset rb_x vdd sg13_lv_pmos w=16u l=0.13u
 
-* output buffers, identical on both sides, a taper of two
+* output drive, the same circuit on both sides
+* Each side makes a true and a complement output. Their first stages, an inverter and an always-on
+* transmission gate, meet in a weak cross-coupled pair, which pulls both edges to one instant at every
+* corner. UP takes its complement (upb) and DN its true output (dn), so the pump's two switches see
+* the same circuit. The unused output of each side carries a copy of the other switch's gate load.
 XMuo1_n up_o1 up_q vss vss sg13_lv_nmos w=1u l=0.13u
 XMuo1_p up_o1 up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMuo2_n up_o2 up_o1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMuo2_p up_o2 up_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMug_n up_q vdd up_g vss sg13_lv_nmos w=1u l=0.13u
+XMug_p up_q vss up_g vdd sg13_lv_pmos w=2u l=0.13u
+XMux1_n up_g up_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; a third of the drive, so it aligns and never holds
+XMux1_p up_g up_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMux2_n up_o1 up_g vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMux2_p up_o1 up_g vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMut_n up_t up_o1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMut_p up_t up_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMuc_n upb up_g vss vss sg13_lv_nmos w=2u l=0.13u
+XMuc_p upb up_g vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMul_n vss up_t vss vss sg13_lv_nmos w=10u l=0.13u      ; DN switch and park inverter gates
+XMul_p vdd up_t vdd vdd sg13_lv_pmos w=4u l=0.13u
+
 XMdo1_n dn_o1 dn_q vss vss sg13_lv_nmos w=1u l=0.13u
 XMdo1_p dn_o1 dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMdo2_n dn_o2 dn_o1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMdo2_p dn_o2 dn_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-
-* upb inverter for the UP switch and park gates, and the matching dn transmission gate
-* The gate has 0.3u channels so that its RC delay into the pump equals the inverter delay.
-XMupb_n upb up_o2 vss vss sg13_lv_nmos w=2u l=0.13u
-XMupb_p upb up_o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMdn_tg_n dn_o2 vdd dn vss sg13_lv_nmos w=2u l=0.3u
-XMdn_tg_p dn_o2 vss dn vdd sg13_lv_pmos w=4u l=0.3u
+XMdg_n dn_q vdd dn_g vss sg13_lv_nmos w=1u l=0.13u
+XMdg_p dn_q vss dn_g vdd sg13_lv_pmos w=2u l=0.13u
+XMdx1_n dn_g dn_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdx1_p dn_g dn_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMdx2_n dn_o1 dn_g vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdx2_p dn_o1 dn_g vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMdt_n dn dn_o1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMdt_p dn dn_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMdc_n dn_c dn_g vss vss sg13_lv_nmos w=2u l=0.13u
+XMdc_p dn_c dn_g vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMdl_p vdd dn_c vdd vdd sg13_lv_pmos w=12u l=0.13u      ; UP switch and park inverter gates
+XMdl_n vss dn_c vss vss sg13_lv_nmos w=2u l=0.13u
 
 .ends pfd

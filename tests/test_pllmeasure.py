@@ -108,6 +108,40 @@ def test_static_phase_offset_uses_last_periods():
     assert m.static_phase_offset(ref, fb, ref[-1]) == pytest.approx(25e-12, abs=1e-16)
 
 
+def test_offset_movement_over_last_periods():
+    ref = np.arange(1, 40) * REF
+    fb = ref - 40e-12
+    fb[:-8] += 300e-12
+    fb[-8:] += np.linspace(0.0, 2e-12, 8)
+    assert m.offset_movement(ref, fb, ref[-1]) == pytest.approx(2e-12, abs=1e-16)
+    assert m.offset_movement(ref, fb, ref[-1], periods=9) == pytest.approx(300e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_movement_in_both_orders(order):
+    ref = np.arange(1, 40) * REF
+    fb = ref + order * np.where(np.arange(ref.size) % 2 == 0, 3e-12, -1e-12)
+    assert m.offset_movement(ref, fb, ref[-1]) == pytest.approx(4e-12, abs=1e-16)
+
+
+def test_phase_error_after_a_start():
+    ref = np.arange(1, 40) * REF
+    fb = ref + np.where(ref > 10.5 * REF, 100e-12, 600e-12)
+    fb[10:14] = ref[10:14] + np.array([200e-12, 100e-12, -50e-12, 150e-12])
+    assert m.phase_error_after(ref, fb, 10.5 * REF, ref[-1]) == pytest.approx(100e-12, abs=1e-16)
+    assert m.phase_error_after(ref, fb, 9.5 * REF, ref[-1]) == pytest.approx(212.5e-12, abs=1e-16)
+
+
+def test_skews_too_few_or_too_far_fail():
+    ref = np.arange(1, 40) * REF
+    with pytest.raises(m.MeasurementError):
+        m.offset_movement(ref[:5], ref[:5], ref[4])
+    with pytest.raises(m.MeasurementError):
+        m.phase_error_after(ref, ref, ref[-2], ref[-1])
+    with pytest.raises(m.MeasurementError):
+        m.period_skews(ref, ref + 0.6 * REF, ref[-1])
+
+
 def test_stopped_divider_fails():
     ref = np.arange(1, 40) * REF
     fb = ref[:30]

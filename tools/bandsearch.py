@@ -45,7 +45,7 @@ def trial_codes_search(env, ratio_n, high, table=None):
                 raise spicerun.SimulationError(f"band search for ratio {ratio_n} did not release, error flag {error}")
             return band, table
         (frequency,) = vcochar.frequencies(env, [{"code": need[1], "range": need[0], "vctrl": None}],
-                                           f"trial_{need[0]}_{need[1]}")
+                                           f"trial_{need[0]}_{need[1]}", window=vcochar.SWEEP)
         print(f"  trial range {need[0]} code {need[1]}: {frequency / 1e6:.1f} MHz", flush=True)
         table[need] = frequency
     raise spicerun.SimulationError("band search kept asking for codes")

@@ -97,21 +97,46 @@ def settle_time(fb_edges, ratio, end_time, start_time=0.0, reference_hz=REFERENC
     return stamps[last] + fraction * (stamps[last + 1] - stamps[last]) - start_time
 
 
-def static_phase_offset(ref_edges, fb_edges, end_time, periods=WINDOW_PERIODS, reference_hz=REFERENCE_HZ):
-    """Mean of (fb edge - ref edge) over the last `periods` reference periods, signed."""
+def period_skews(ref_edges, fb_edges, end_time, reference_hz=REFERENCE_HZ):
+    """fb edge less ref edge for every reference edge, each paired with its nearest divided edge."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     check_running(fb_edges, end_time, reference_hz)
+    if ref_edges.size == 0:
+        raise MeasurementError("no reference edge")
+    nearest = fb_edges[np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)]
+    skews = nearest - ref_edges
+    far = np.nonzero(np.abs(skews) > 0.5 / reference_hz)[0]
+    if far.size:
+        raise MeasurementError(f"no divided edge within half a period of the reference edge at "
+                               f"{ref_edges[far[0]]:.4e} s")
+    return skews
+
+
+def static_phase_offset(ref_edges, fb_edges, end_time, periods=WINDOW_PERIODS, reference_hz=REFERENCE_HZ):
+    """Mean of (fb edge - ref edge) over the last `periods` reference periods, signed."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.size < periods:
         raise MeasurementError("fewer reference edges than the averaging window")
-    skews = []
-    for edge in ref_edges[-periods:]:
-        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        skew = nearest - edge
-        if abs(skew) > 0.5 / reference_hz:
-            raise MeasurementError(f"no divided edge within half a period of the reference edge at {edge:.4e} s")
-        skews.append(skew)
-    return float(np.mean(skews))
+    return float(np.mean(period_skews(ref_edges[-periods:], fb_edges, end_time, reference_hz)))
+
+
+def offset_movement(ref_edges, fb_edges, end_time, periods=8, reference_hz=REFERENCE_HZ):
+    """Largest less smallest skew over the last `periods` reference periods."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < periods:
+        raise MeasurementError(f"{ref_edges.size} reference edges, fewer than the {periods} periods asked for")
+    skews = period_skews(ref_edges[-periods:], fb_edges, end_time, reference_hz)
+    return float(np.max(skews) - np.min(skews))
+
+
+def phase_error_after(ref_edges, fb_edges, start, end_time, periods=WINDOW_PERIODS, reference_hz=REFERENCE_HZ):
+    """Mean of (fb edge - ref edge) over the first `periods` reference edges after start, signed."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    after = ref_edges[ref_edges > start][:periods]
+    if after.size < periods:
+        raise MeasurementError(f"{after.size} reference edges after {start:.4e} s, fewer than {periods}")
+    return float(np.mean(period_skews(after, fb_edges, end_time, reference_hz)))
 
 
 def peak_to_peak(time, value, start, stop):

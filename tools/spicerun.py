@@ -31,9 +31,17 @@ def corner():
     }
 
 
+def kit_path(*parts):
+    """A path in the IHP SG13G2 kit under $PDK_ROOT; fail when the variable is unset."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is unset: it must point at the folder that holds ihp-sg13g2")
+    return os.path.join(root, "ihp-sg13g2", *parts)
+
+
 def osdi_lines():
     """pre_osdi lines for the kit's compiled models."""
-    base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    base = kit_path("libs.tech", "ngspice", "osdi")
     paths = [os.path.join(base, name) for name in OSDI]
     for path in paths:
         if not os.path.exists(path):
@@ -55,6 +63,57 @@ def write_deck(path, title, env, body, control, includes=(), temp=None):
     lines += [body, ".control", "set num_threads=1", control, ".endc", ".end", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
+
+
+def write_bench_deck(path, env, relative):
+    """One of the project's plain decks, with this corner's models and cells in place of signoff's."""
+    with open(project_file(relative)) as handle:
+        lines = handle.read().splitlines()
+    body = [line.replace("$ROOT", ROOT) for line in lines[1:] if line.strip().lower() != ".end"]
+    text = [f"* {lines[0].lstrip('* ')}", ".control", osdi_lines(), ".endc", f".include {env['header']}",
+            f".include {env['netlist']}"] + body + [".end", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text))
+
+
+def figures(output, names):
+    """Values of 'name = value' lines; fail on any missing."""
+    values = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+            values[fields[0]] = float(fields[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError("not printed: " + ", ".join(missing))
+    return values
+
+
+def subcircuit_nodes(netlist, name, ports):
+    """Inner nodes of one subcircuit in a netlist: every net of its devices that is not a port."""
+    nodes, inside = set(), False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                inside = fields[1] == name
+                continue
+            if not inside:
+                continue
+            if fields[0].lower() == ".ends":
+                break
+            if fields[0][0] in "Xx":
+                terminals = [field for field in fields[1:] if "=" not in field][:-1]
+            elif fields[0][0] in "CcRr":
+                terminals = fields[1:3]
+            else:
+                continue
+            nodes.update(terminals)
+    if not nodes:
+        raise SimulationError(f"subcircuit {name} not found in {netlist}")
+    return sorted(nodes - set(ports) - {"0", "gnd"})
 
 
 def run_ngspice(deck, log, timeout_s, niceness=0):

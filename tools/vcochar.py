@@ -11,6 +11,11 @@ import spicerun
 NICENESS = 0
 RUN_NS = 36.0
 MEASURE_FROM_NS = 16.0
+
+# Table sweeps measure from 10 to 24 ns, within 20 ppm of the 16 to 36 ns window at every code
+# of both ranges at typical. The lock's tuned voltage keeps the longer window, because its start
+# must sit within a fraction of a millivolt of the locked state.
+SWEEP = (24.0, 10.0)
 RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
 # common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers and skew devices can break
@@ -76,19 +81,21 @@ def control(points, vdd, prefix, run_ns=RUN_NS, saves="out", uic=False):
     return "\n".join(lines)
 
 
-def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, uic=False, divider=False):
-    """Frequency of `out` in Hz at each point, from its edges after start-up."""
+def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, uic=False, divider=False,
+                window=(RUN_NS, MEASURE_FROM_NS)):
+    """Frequency of `out` in Hz at each point, from its edges between window[1] and window[0] ns."""
     work = env["dir"]
+    run_ns, measure_from_ns = window
     deck = os.path.join(work, f"{prefix}.spice")
     spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio, start, divider),
-                        control(points, env["vdd"], prefix, uic=uic),
+                        control(points, env["vdd"], prefix, run_ns=run_ns, uic=uic),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s, NICENESS)
     result = []
     for index, point in enumerate(points):
         data = pllmeasure.read_wrdata(os.path.join(work, f"{prefix}_{index}.data"))
         rising = pllmeasure.edges(data["time"], data["v(out)"], env["vdd"] / 2)
-        rising = rising[rising > MEASURE_FROM_NS * 1e-9]
+        rising = rising[rising > measure_from_ns * 1e-9]
         if rising.size < 5:
             raise pllmeasure.MeasurementError(f"{prefix} point {point}: VCO gave {rising.size} edges")
         result.append((rising.size - 1) / (rising[-1] - rising[0]))
