@@ -106,14 +106,14 @@ def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
 def divider_run(env, n, slowest_hz):
     """Input periods between divided edges for one ratio, with the VCO at its top speed.
 
-    The run lasts for three and a half divided periods at slowest_hz after align falls at 3 ns,
-    which leaves two whole periods after the first 10 ns.
+    The run lasts for 3.2 divided periods at slowest_hz after align falls at 3 ns, so that three
+    divided edges come after the first 10 ns.
     """
     point = {"code": 15, "range": 1, "vctrl": env["vdd"]}
     prefix = f"divider_{n}"
     deck = os.path.join(env["dir"], prefix + ".spice")
     spicerun.write_deck(deck, f"divider at top speed, ratio {n}", env, vcochar.circuit(env["vdd"], n - 32, divider=True),
-                        vcochar.control([point], env["vdd"], prefix, run_ns=10.0 + 3.5e9 * n / slowest_hz, saves="out fb"),
+                        vcochar.control([point], env["vdd"], prefix, run_ns=5.0 + 3.2e9 * n / slowest_hz, saves="out fb"),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600, vcochar.NICENESS)
     data = pllmeasure.read_wrdata(os.path.join(env["dir"], prefix + "_0.data"))
@@ -204,7 +204,9 @@ def main():
                  for low, high in zip(volts[:-1], volts[1:])]
 
     up, down = modelparams.pump_currents(env)
-    divider_errors = divider_check(env, table[(1, 15)])
+    (top_hz,) = vcochar.frequencies(env, [{"code": 15, "range": 1, "vctrl": vdd}], "top", window=vcochar.SWEEP)
+    print(f"  top speed {top_hz / 1e9:.3f} GHz on the first divider cell", flush=True)
+    divider_errors = divider_check(env, 0.97 * top_hz)
     startup_failures = startup_check(env)
     model = None if failed else model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold)
 

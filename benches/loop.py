@@ -17,9 +17,10 @@ import vcochar  # noqa: E402
 RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
-LOCK_US = 0.6
-LOCKED_PERIODS = 11
-ACQUIRE_US = 0.8
+LOCK_MARGIN = 1.25
+MODEL_RUN_NS = 1000
+LOCKED_PERIODS = 9
+ACQUIRE_US = 0.65
 PRERUN_NS = 66
 MOVEMENT_PERIODS = 8
 PUMP_PORTS = ("upb", "dn", "out", "ibias", "vdd", "vss")
@@ -116,7 +117,8 @@ def pump_state(env, vout, skew_s):
 
 
 def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state=None):
-    """The core from vstart on C1 and C2, with the first reference edge skew_s before the first divided edge."""
+    """The core from vstart on C1 and C2 for run_s after its first reference edge, which lies skew_s
+    before the first divided edge."""
     vdd, work = env["vdd"], env["dir"]
     align_fall = 3e-9
     start = [f".ic v(vctrl)={vstart:.5f} v(xpll.xlf.nz)={vstart:.5f}", PFD_RESET_STATE.format(vdd=vdd),
@@ -125,13 +127,14 @@ def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state
         start.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(state.items())))
     includes = ("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice")
 
-    # find the first divided edge after align falls, reference held low
+    # find the first divided edge after align falls on the VCO and divider alone, vctrl held at vstart
+    point = {"code": code, "range": HIGH_RANGE, "vctrl": vstart}
     deck = os.path.join(work, f"{name}_prerun.spice")
-    body = core(vdd, code) + start + ["Vref refsrc 0 0"]
-    spicerun.write_deck(deck, f"{name} pre-run", env, "\n".join(body),
-                        transient(PRERUN_NS * 1e-9, "fb", f"{name}_prerun.data"), includes=includes)
+    spicerun.write_deck(deck, f"{name} pre-run", env, vcochar.circuit(vdd, RATIO_N - 32, divider=True),
+                        vcochar.control([point], vdd, f"{name}_prerun", run_ns=PRERUN_NS, saves="fb"),
+                        includes=("spice/divider.spice", "benches/ibias_feed.spice"))
     spicerun.run_ngspice(deck, os.path.join(work, f"{name}_prerun.log"), 1800)
-    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}_prerun.data"))
+    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}_prerun_0.data"))
     first_fb = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
     if first_fb.size == 0:
         raise pllmeasure.MeasurementError(f"{name} pre-run gave no divided edge")
@@ -140,7 +143,8 @@ def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state
     # closed loop from that start
     deck = os.path.join(work, f"{name}.spice")
     body = core(vdd, code) + start + [reference(vdd, first_fb[0] - skew_s)]
-    spicerun.write_deck(deck, name, env, "\n".join(body), transient(run_s, SAVED, f"{name}.data", current),
+    stop = first_fb[0] - skew_s + run_s
+    spicerun.write_deck(deck, name, env, "\n".join(body), transient(stop, SAVED, f"{name}.data", current),
                         includes=includes)
     spicerun.run_ngspice(deck, os.path.join(work, f"{name}.log"), 3 * 3600)
     data = pllmeasure.read_wrdata(os.path.join(work, f"{name}.data"))
@@ -173,7 +177,7 @@ def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
               "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": vtuned + 0.010,
               "kvco_over_f": slope, "vco": {(HIGH_RANGE, code): sorted(points)}}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
-    settle = model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + 0.010, LOCK_US * 1e3)
+    settle = model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + 0.010, MODEL_RUN_NS)
     print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
           f"C2 {c2 * 1e12:.3f} pF, settles in {settle:.3f} us", flush=True)
     return settle
@@ -185,18 +189,23 @@ def lock(env):
     print(f"  searched code {code}", flush=True)
     vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
-    model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
-    balance = offset_balance(env)
-    print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
-    state = pump_state(env, vtuned, balance)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        modelled = pool.submit(model_lock, env, code, vtuned, ftuned, slope, tuned_points)
+        balance = offset_balance(env)
+        print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
+        state = pump_state(env, vtuned, balance)
+        model_settle = modelled.result()
 
     # Settling from 10 mV above lock, with ref on the first fb edge, and the locked state beside it.
     # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
     # at the offset bench's balance and the pump's slow nodes as they stand between events.
+    # The settling run lasts 1.25 times the model's settling and one window more. A loop slower
+    # than that misses the model agreement row anyway, and the bench then fails on too short a run.
     period = 1 / pllmeasure.REFERENCE_HZ
+    lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(closed_loop, env, "lock", code, vtuned + 0.010, LOCK_US * 1e-6)
-        locked = pool.submit(closed_loop, env, "locked", code, vtuned, (LOCKED_PERIODS + 1.2) * period, True,
+        settling = pool.submit(closed_loop, env, "lock", code, vtuned + 0.010, lock_s)
+        locked = pool.submit(closed_loop, env, "locked", code, vtuned, (LOCKED_PERIODS + 0.2) * period, True,
                              balance, state)
         data, ref_edges, fb_edges = settling.result()
         held, held_ref, held_fb = locked.result()

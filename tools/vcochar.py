@@ -12,10 +12,10 @@ NICENESS = 0
 RUN_NS = 36.0
 MEASURE_FROM_NS = 16.0
 
-# Table sweeps measure from 10 to 24 ns, within 20 ppm of the 16 to 36 ns window at every code
-# of both ranges at typical. The lock's tuned voltage keeps the longer window, because its start
+# Table sweeps measure from 8 to 22 ns, within 70 ppm (0.15 mV of tuning) of the 16 to 36 ns
+# window at every code of both ranges at typical. The lock's tuned voltage keeps the longer window, because its start
 # must sit within a fraction of a millivolt of the locked state.
-SWEEP = (24.0, 10.0)
+SWEEP = (22.0, 8.0)
 RING_KICK = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
 # common-mode latch: both nodes of a pair equal, pairs alternating, which only the keepers and skew devices can break
