@@ -69,6 +69,7 @@ def half(side):
     s, c, x = ("up", "ref", "u") if side == "up" else ("dn", "fb", "d")
     arm, arm_b, set_b, q, q_b = s + "_arm", s + "_arm_b", s + "_set_b", s + "_q", s + "_q_b"
     clk = c + "_clk"
+    inverter_out, gate_out = ("upb", "up_spare") if side == "up" else ("dn_spare", "dn")
     columns = [
         ["tap"],
         inverter("XM%s_in" % c, 1, 0.5, c, c + "_b"),
@@ -104,17 +105,27 @@ def half(side):
          Device("XM%sqb_n1" % x, "n", 2, "reset_b", x + "qb_x", q_b)],
         ["tap"],
 
-        # output taper
-        inverter("XM%so1" % x, 2, 1, q, s + "_o1"),
-        inverter("XM%so2" % x, 4, 2, s + "_o1", s + "_o2", ng_p=2),
+        # output drive: buffer, inverter and pass-gate paths, cross-coupled pair
+        inverter("XM%sbuf" % x, 2, 1, q, s + "_buf"),
+        inverter("XM%so1" % x, 2.5, 1.25, s + "_buf", s + "_o1", ng_p=2),
+        [Device("XM%sg_p" % x, "p", 1.8, "vss", s + "_buf", s + "_g"),
+         Device("XM%sg_n" % x, "n", 0.9, "vdd", s + "_buf", s + "_g")],
+        inverter("XM%sx1" % x, 1, 0.5, s + "_o1", s + "_g"),
+        inverter("XM%sx2" % x, 1, 0.5, s + "_g", s + "_o1"),
+        ["tap"],
+
+        # output inverters, the inverter path's first
+        inverter("XM%st" % x, 8, 4, s + "_o1", inverter_out, ng_p=4, ng_n=2),
+        inverter("XM%sc" % x, 4, 2, s + "_g", gate_out, ng_p=2),
     ]
 
-    # upb inverter, or the transmission gate that matches its delay
+    # copy of the other switch's gate load on the spare output
     if side == "up":
-        columns.append(inverter("XMupb", 4, 2, "up_o2", "upb", ng_p=2))
+        columns.append([Device("XMul_p", "p", 4, "up_spare", "vdd", "vdd", ng=2),
+                        Device("XMul_n", "n", 10, "up_spare", "vss", "vss", ng=5)])
     else:
-        columns.append([Device("XMdn_tg_p", "p", 4, "vss", "dn_o2", "dn", ng=2, l=0.3),
-                        Device("XMdn_tg_n", "n", 2, "vdd", "dn_o2", "dn", l=0.3)])
+        columns.append([Device("XMdl_p", "p", 28, "dn_spare", "vdd", "vdd", ng=14),
+                        Device("XMdl_n", "n", 2, "dn_spare", "vss", "vss")])
     return columns
 
 
@@ -138,8 +149,8 @@ right = [[d if d == "tap" else d.mirrored() for d in column] for column in rever
 columns = left + center + right
 
 # mirror partner of every UP net
-partner = {"ref": "fb", "ref_b": "fb_b", "ref_clk": "fb_clk", "upb": "dn"}
-for suffix in ["_arm", "_arm_b", "_set_b", "_q", "_q_b", "_o1", "_o2"]:
+partner = {"ref": "fb", "ref_b": "fb_b", "ref_clk": "fb_clk", "upb": "dn_spare", "up_spare": "dn"}
+for suffix in ["_arm", "_arm_b", "_set_b", "_q", "_q_b", "_buf", "_o1", "_g"]:
     partner["up" + suffix] = "dn" + suffix
 for node in ["a_x", "b_x", "s_x", "s_y", "q_x", "qb_x"]:
     partner["u" + node] = "d" + node

@@ -85,38 +85,42 @@ XMrb_p1 rb_x hold vdd vdd sg13_lv_pmos w=16u l=0.13u
 XMrb_p2 reset_b reset rb_x vdd sg13_lv_pmos w=16u l=0.13u
 
 * output drive, the same circuit on both sides
-* Each side makes a true and a complement output. Their first stages, an inverter and an always-on
-* transmission gate, meet in a weak cross-coupled pair, which pulls both edges to one instant at every
-* corner. UP takes its complement (upb) and DN its true output (dn), so the pump's two switches see
-* the same circuit. The unused output of each side carries a copy of the other switch's gate load.
-XMuo1_n up_o1 up_q vss vss sg13_lv_nmos w=1u l=0.13u
-XMuo1_p up_o1 up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMug_n up_q vdd up_g vss sg13_lv_nmos w=1u l=0.13u
-XMug_p up_q vss up_g vdd sg13_lv_pmos w=2u l=0.13u
-XMux1_n up_g up_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; a third of the drive, so it aligns and never holds
+* Each flip-flop output is buffered, then split into an inverter and an always-on transmission
+* gate that meet in a weak cross-coupled pair, so that the true and complement outputs move at one
+* instant. UP takes the inverter path's output (upb) and DN the gate path's (dn), and each side's
+* spare output carries a copy of the other switch's gate load.
+XMubuf_n up_buf up_q vss vss sg13_lv_nmos w=1u l=0.13u   ; keeps the pair off the flip-flop
+XMubuf_p up_buf up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMuo1_n up_o1 up_buf vss vss sg13_lv_nmos w=1.25u l=0.13u  ; with the gate below, sets the edges' alignment
+XMuo1_p up_o1 up_buf vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+XMug_n up_buf vdd up_g vss sg13_lv_nmos w=0.9u l=0.13u    ; 10 ps of skew per 0.1u at slow_cold
+XMug_p up_buf vss up_g vdd sg13_lv_pmos w=1.8u l=0.13u
+XMux1_n up_g up_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; weaker than either path, so it aligns and never holds
 XMux1_p up_g up_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMux2_n up_o1 up_g vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMux2_p up_o1 up_g vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMut_n up_t up_o1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMut_p up_t up_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMuc_n upb up_g vss vss sg13_lv_nmos w=2u l=0.13u
-XMuc_p upb up_g vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMul_n vss up_t vss vss sg13_lv_nmos w=10u l=0.13u      ; DN switch and park inverter gates
-XMul_p vdd up_t vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMut_n upb up_o1 vss vss sg13_lv_nmos w=4u l=0.13u   ; drives the 24u UP switch
+XMut_p upb up_o1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMuc_n up_spare up_g vss vss sg13_lv_nmos w=2u l=0.13u
+XMuc_p up_spare up_g vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMul_n vss up_spare vss vss sg13_lv_nmos w=10u l=0.13u      ; DN switch and park inverter gates
+XMul_p vdd up_spare vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-XMdo1_n dn_o1 dn_q vss vss sg13_lv_nmos w=1u l=0.13u
-XMdo1_p dn_o1 dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMdg_n dn_q vdd dn_g vss sg13_lv_nmos w=1u l=0.13u
-XMdg_p dn_q vss dn_g vdd sg13_lv_pmos w=2u l=0.13u
+XMdbuf_n dn_buf dn_q vss vss sg13_lv_nmos w=1u l=0.13u
+XMdbuf_p dn_buf dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdo1_n dn_o1 dn_buf vss vss sg13_lv_nmos w=1.25u l=0.13u
+XMdo1_p dn_o1 dn_buf vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+XMdg_n dn_buf vdd dn_g vss sg13_lv_nmos w=0.9u l=0.13u
+XMdg_p dn_buf vss dn_g vdd sg13_lv_pmos w=1.8u l=0.13u
 XMdx1_n dn_g dn_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdx1_p dn_g dn_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMdx2_n dn_o1 dn_g vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdx2_p dn_o1 dn_g vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMdt_n dn dn_o1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMdt_p dn dn_o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMdc_n dn_c dn_g vss vss sg13_lv_nmos w=2u l=0.13u
-XMdc_p dn_c dn_g vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMdl_p vdd dn_c vdd vdd sg13_lv_pmos w=12u l=0.13u      ; UP switch and park inverter gates
-XMdl_n vss dn_c vss vss sg13_lv_nmos w=2u l=0.13u
+XMdt_n dn_spare dn_o1 vss vss sg13_lv_nmos w=4u l=0.13u
+XMdt_p dn_spare dn_o1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMdc_n dn dn_g vss vss sg13_lv_nmos w=2u l=0.13u
+XMdc_p dn dn_g vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMdl_p vdd dn_spare vdd vdd sg13_lv_pmos w=28u l=0.13u   ; UP switch and park inverter gates
+XMdl_n vss dn_spare vss vss sg13_lv_nmos w=2u l=0.13u
 
 .ends pfd
