@@ -20,7 +20,7 @@ XMpdiode1 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpdiode2 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpdiode3 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpdiode4 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
-XMpref_sw pref_src vss vdd vdd sg13_lv_pmos w=8u l=0.13u       ; UP switch replica
+XMpref_sw pref_src vss vdd vdd sg13_lv_pmos w=24u l=0.13u      ; UP switch replica
 XMpref_casc pref_casc vpcasc pgate vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; UP cascode copy
 
 * NMOS cascode bias, about 0.2 V across the DN mirror
@@ -65,7 +65,7 @@ XMup2 up_casc pgate up_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMup3 up_casc pgate up_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMup4 up_casc pgate up_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMup_casc up_casc vpcasc out vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; saturated with 0.14 V at 1.08 V and 0.8 V out
-XMup_sw up_src upb vdd vdd sg13_lv_pmos w=8u l=0.13u             ; its fill rate balances the DN charge at every corner
+XMup_sw up_src upb vdd vdd sg13_lv_pmos w=24u l=0.13u            ; three times the DN switch, so equal edges give equal charge
 
 * source parking
 * An open switch would leave its mirror source floating on the mirror's own channel charge,
@@ -73,7 +73,7 @@ XMup_sw up_src upb vdd vdd sg13_lv_pmos w=8u l=0.13u             ; its fill rate
 * instead, which holds both mirrors off. The park gates follow the switch by one inverter.
 XMup_inv_n up_on upb vss vss sg13_lv_nmos w=2u l=0.13u   ; fast park edges, so that wiring on up_on moves no charge
 XMup_inv_p up_on upb vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMup_park up_src up_on vhalf vdd sg13_lv_pmos w=8u l=0.13u  ; PMOS, to pull down from vdd at slow_cold
+XMup_park up_src up_on vhalf vdd sg13_lv_pmos w=16u l=0.13u ; PMOS, to pull down from vdd at slow_cold
 XMdn_inv_n dn_off dn vss vss sg13_lv_nmos w=2u l=0.13u   ; fast park edges, so that wiring on dn_off moves no charge
 XMdn_inv_p dn_off dn vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMdn_park dn_src dn_off vhalf vss sg13_lv_nmos w=4u l=0.13u ; NMOS, to pull up from vss at slow_cold
