@@ -124,7 +124,7 @@ def half(side):
         columns.append([Device("XMul_p", "p", 4, "up_spare", "vdd", "vdd", ng=2),
                         Device("XMul_n", "n", 10, "up_spare", "vss", "vss", ng=5)])
     else:
-        columns.append([Device("XMdl_p", "p", 28, "dn_spare", "vdd", "vdd", ng=14),
+        columns.append([Device("XMdl_p", "p", 24, "dn_spare", "vdd", "vdd", ng=12),
                         Device("XMdl_n", "n", 2, "dn_spare", "vss", "vss")])
     return columns
 
@@ -136,7 +136,7 @@ center = [
      Device("XMrb_n2", "n", 4, "hold", "vss", "reset_b", ng=2)],
     [Device("XMand_p1", "p", 2, "up_q", "vdd", "both_b"),
      Device("XMand_n1", "n", 2, "up_q", "and_x", "both_b")],
-    inverter("XMdel", 4, 2, "both_b", "reset", ng_p=2),
+    inverter("XMdel", 2, 2, "both_b", "reset"),
     [Device("XMand_p2", "p", 2, "dn_q", "vdd", "both_b"),
      Device("XMand_n2", "n", 2, "dn_q", "vss", "and_x")],
     [Device("XMrb_p2", "p", 16, "reset", "reset_b", "rb_x", ng=8),

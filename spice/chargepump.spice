@@ -20,7 +20,7 @@ XMpdiode1 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpdiode2 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpdiode3 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpdiode4 pref_casc pgate pref_src vdd sg13_lv_pmos w=8u l=1u ng=2
-XMpref_sw pref_src vss vdd vdd sg13_lv_pmos w=24u l=0.13u      ; UP switch replica
+XMpref_sw pref_src vss vdd vdd sg13_lv_pmos w=20u l=0.13u      ; UP switch replica
 XMpref_casc pref_casc vpcasc pgate vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; UP cascode copy
 
 * NMOS cascode bias, about 0.2 V across the DN mirror
@@ -65,7 +65,7 @@ XMup2 up_casc pgate up_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMup3 up_casc pgate up_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMup4 up_casc pgate up_src vdd sg13_lv_pmos w=8u l=1u ng=2
 XMup_casc up_casc vpcasc out vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; saturated with 0.14 V at 1.08 V and 0.8 V out
-XMup_sw up_src upb vdd vdd sg13_lv_pmos w=24u l=0.13u            ; three times the DN switch, so equal edges give equal charge
+XMup_sw up_src upb vdd vdd sg13_lv_pmos w=20u l=0.13u            ; fills the PMOS mirror as fast as the DN switch fills its own
 
 * source parking
 * An open switch would leave its mirror source floating on the mirror's own channel charge,

@@ -74,9 +74,9 @@ XMand_n2 and_x dn_q vss vss sg13_lv_nmos w=2u l=0.13u
 XMand_p1 both_b up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMand_p2 both_b dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* reset delay, one stage gives about 325 ps of pulse with the latch and NOR delays
+* reset delay, one stage gives about 350 ps of pulse with the latch and NOR delays
 XMdel_n reset both_b vss vss sg13_lv_nmos w=2u l=0.13u
-XMdel_p reset both_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMdel_p reset both_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; slow rise keeps the pulse above 250 ps at fast_hot
 
 * reset_b = nor(reset, hold), sized for the twelve latch inputs
 XMrb_n1 reset_b reset vss vss sg13_lv_nmos w=4u l=0.13u
@@ -99,7 +99,7 @@ XMux1_n up_g up_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; weaker than either pa
 XMux1_p up_g up_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMux2_n up_o1 up_g vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMux2_p up_o1 up_g vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMut_n upb up_o1 vss vss sg13_lv_nmos w=4u l=0.13u   ; drives the 24u UP switch
+XMut_n upb up_o1 vss vss sg13_lv_nmos w=4u l=0.13u   ; drives the 20u UP switch
 XMut_p upb up_o1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMuc_n up_spare up_g vss vss sg13_lv_nmos w=2u l=0.13u
 XMuc_p up_spare up_g vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -120,7 +120,7 @@ XMdt_n dn_spare dn_o1 vss vss sg13_lv_nmos w=4u l=0.13u
 XMdt_p dn_spare dn_o1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMdc_n dn dn_g vss vss sg13_lv_nmos w=2u l=0.13u
 XMdc_p dn dn_g vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMdl_p vdd dn_spare vdd vdd sg13_lv_pmos w=28u l=0.13u   ; UP switch and park inverter gates
+XMdl_p vdd dn_spare vdd vdd sg13_lv_pmos w=24u l=0.13u   ; UP switch and park inverter gates
 XMdl_n vss dn_spare vss vss sg13_lv_nmos w=2u l=0.13u
 
 .ends pfd
