@@ -107,9 +107,9 @@ def half(side):
 
         # output drive: buffer, inverter and pass-gate paths, cross-coupled pair
         inverter("XM%sbuf" % x, 2, 1, q, s + "_buf"),
-        inverter("XM%so1" % x, 2.5, 1.25, s + "_buf", s + "_o1", ng_p=2),
-        [Device("XM%sg_p" % x, "p", 1.8, "vss", s + "_buf", s + "_g"),
-         Device("XM%sg_n" % x, "n", 0.9, "vdd", s + "_buf", s + "_g")],
+        inverter("XM%so1" % x, 2.2, 1.1, s + "_buf", s + "_o1", ng_p=2),
+        [Device("XM%sg_p" % x, "p", 2, "vss", s + "_buf", s + "_g"),
+         Device("XM%sg_n" % x, "n", 1, "vdd", s + "_buf", s + "_g")],
         inverter("XM%sx1" % x, 1, 0.5, s + "_o1", s + "_g"),
         inverter("XM%sx2" % x, 1, 0.5, s + "_g", s + "_o1"),
         ["tap"],

@@ -91,10 +91,10 @@ XMrb_p2 reset_b reset rb_x vdd sg13_lv_pmos w=16u l=0.13u
 * spare output carries a copy of the other switch's gate load.
 XMubuf_n up_buf up_q vss vss sg13_lv_nmos w=1u l=0.13u   ; keeps the pair off the flip-flop
 XMubuf_p up_buf up_q vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMuo1_n up_o1 up_buf vss vss sg13_lv_nmos w=1.25u l=0.13u  ; with the gate below, sets the edges' alignment
-XMuo1_p up_o1 up_buf vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-XMug_n up_buf vdd up_g vss sg13_lv_nmos w=0.9u l=0.13u    ; 10 ps of skew per 0.1u at slow_cold
-XMug_p up_buf vss up_g vdd sg13_lv_pmos w=1.8u l=0.13u
+XMuo1_n up_o1 up_buf vss vss sg13_lv_nmos w=1.1u l=0.13u   ; with the gate below, sets the edges' alignment
+XMuo1_p up_o1 up_buf vdd vdd sg13_lv_pmos w=2.2u l=0.13u
+XMug_n up_buf vdd up_g vss sg13_lv_nmos w=1u l=0.13u     ; set on the extracted layout, 7 ps of skew per 0.1u at slow_cold
+XMug_p up_buf vss up_g vdd sg13_lv_pmos w=2u l=0.13u
 XMux1_n up_g up_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; weaker than either path, so it aligns and never holds
 XMux1_p up_g up_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMux2_n up_o1 up_g vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -108,10 +108,10 @@ XMul_p vdd up_spare vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 XMdbuf_n dn_buf dn_q vss vss sg13_lv_nmos w=1u l=0.13u
 XMdbuf_p dn_buf dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMdo1_n dn_o1 dn_buf vss vss sg13_lv_nmos w=1.25u l=0.13u
-XMdo1_p dn_o1 dn_buf vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-XMdg_n dn_buf vdd dn_g vss sg13_lv_nmos w=0.9u l=0.13u
-XMdg_p dn_buf vss dn_g vdd sg13_lv_pmos w=1.8u l=0.13u
+XMdo1_n dn_o1 dn_buf vss vss sg13_lv_nmos w=1.1u l=0.13u
+XMdo1_p dn_o1 dn_buf vdd vdd sg13_lv_pmos w=2.2u l=0.13u
+XMdg_n dn_buf vdd dn_g vss sg13_lv_nmos w=1u l=0.13u
+XMdg_p dn_buf vss dn_g vdd sg13_lv_pmos w=2u l=0.13u
 XMdx1_n dn_g dn_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdx1_p dn_g dn_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMdx2_n dn_o1 dn_g vss vss sg13_lv_nmos w=0.5u l=0.13u
