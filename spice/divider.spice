@@ -30,7 +30,8 @@ Xc4 f4 vdd ratio4 aligns f5 mod4 vdd vss divcell
 
 * buffer the first mod output onto fb
 * fb must reach the rail as fast as the reference's 100 ps ramp does. With a 0.4u/0.9u and 1u/2.2u
-* buffer its rounded top held the PFD's fb input stage back by about 10 ps at slow_cold.
+* buffer its rounded top held the PFD's fb input stage back by about 10 ps at slow_cold. The offset
+* bench carries a copy of this buffer.
 XMb1n fbb mod0 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMb1p fbb mod0 vdd vdd sg13_lv_pmos w=2.7u l=0.13u
 XMb2n fb fbb vss vss sg13_lv_nmos w=3u l=0.13u         ; PFD input buffer and route, about 10 fF
