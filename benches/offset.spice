@@ -15,8 +15,9 @@ Rref ref_src ref 50
 * The PFD's fb input stage trips on the top of fb's rising edge, whose shape differs from a 50 ohm
 * ramp's by some picoseconds there, so fb must have the core's drive.
 Vfb fb_src 0 pulse(0 {vdd} {10n+skew} 100p 100p 24.9n 50n)
-XMb1n fbb fb_src 0 0 sg13_lv_nmos w=1.2u l=0.13u
-XMb1p fbb fb_src vdd vdd sg13_lv_pmos w=2.7u l=0.13u
+Rfb fb_src fb_in 50
+XMb1n fbb fb_in 0 0 sg13_lv_nmos w=1.2u l=0.13u
+XMb1p fbb fb_in vdd vdd sg13_lv_pmos w=2.7u l=0.13u
 XMb2n fb fbb 0 0 sg13_lv_nmos w=3u l=0.13u
 XMb2p fb fbb vdd vdd sg13_lv_pmos w=6.6u l=0.13u
 Cwb fbb 0 2f

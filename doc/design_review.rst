@@ -290,3 +290,96 @@ estimates. The findings changed the revision as listed.
        measured in the CI run.
      - ``lock.static_phase_offset_ps`` with ``lock.offset_drift_ps``; the README's run
        time table
+
+Review of the drawn core
+------------------------
+
+A review of the landed core at three corners, with its PFD and pump drawn and extracted,
+found the following cases that this revision answers. The cases that concern the sampled
+phase margin, the model's pump gain, acquisition at other ratios, drift at other corners,
+the records and the jitter stretch are answered in later revisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L11
+     - upb came from an inverter and dn through an always-on transmission gate matched at
+       typical only. At slow_cold dn rose 30.1 ps after upb fell, and this pump turns
+       that skew into static phase offset (41.07 ps against 40 ps).
+     - serious
+     - Both sides drive the pump through one circuit, drawn mirrored. The charge that the
+       PMOS and NMOS switches then deliver at equal edges is balanced in the pump (UP
+       switch 20u, UP park switch 16u).
+     - ``offset.drive_skew_ps`` (own row drive_skew in the PFD's configuration),
+       ``offset.static_phase_offset_ps``, ``lock.static_phase_offset_ps``
+   * - L12
+     - The closed loop at slow_cold settled 18 ps away from the offset bench's balance on
+       the same drawn PFD and pump.
+     - serious
+     - The divider's fb edge had a rounded top, on which the PFD's fb input stage tripped
+       about 12 ps late. The fb buffer is three times stronger, the offset bench drives
+       fb through a copy of it, and the lock bench starts its locked run at that balance
+       with the pump's slow nodes as they stand between events.
+     - own rows offset_agreement (``lock.offset_gap_ps``) and offset_settled
+       (``lock.offset_movement_ps``); ``lock.settled_phase_error_ps`` is printed
+   * - L17
+     - 466 CPU minutes in CI: a machine with two cores would need about four hours, over
+       CI's 120 minutes.
+     - serious
+     - Closed loops cut to what their rows need (the locked run from its equilibrium,
+       the settling run from the model's settling, acquisition 0.65 us after the
+       release), table sweeps and divider runs shortened, and each returned code tuned
+       at the window's edges with its hold-level point between them.
+     - the README's run time table; ``ci_time`` in ``signoff/pending`` while it misses
+   * - L18
+     - The drawn pump's configuration judged pump_mismatch at typical only.
+     - serious
+     - The locked row lists every corner.
+     - ``pump.mismatch_pct`` in the pump's configuration at every corner
+
+Review of the PFD's shared drive
+--------------------------------
+
+The change of L11 was reviewed before it was simulated, by a reviewer who had the
+specification, the architecture and the change. The reviewer ran PFD and pump transients on
+a bench of its own (ideal bias, out held at 0.6 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - With equal edges the balance moved by +35, +54 and +19 ps (typical, slow_cold,
+       fast_hot), to 51 and 60 ps at typical and slow_cold. The old drive's DN lag had
+       hidden the pump's own imbalance.
+     - serious
+     - The charge is balanced in the pump: the PMOS switch filled its mirror's source
+       more slowly than the NMOS switch filled its own.
+     - ``offset.static_phase_offset_ps`` at every corner
+   * - P2
+     - The set edges were -1.9, -5.4 and +1.4 ps apart, and the reset edges -4.6, -9.3
+       and -3.4 ps. No target covered the reset edge.
+     - medium
+     - The transmission gate and the inverter path were sized on the extracted layout.
+       The reset edge is printed as ``release_skew_ps``.
+     - own row drive_skew; ``offset.release_skew_ps`` (printed, no limit)
+   * - P3
+     - The cross-coupled pair drove the flip-flop outputs back through the always-on
+       gate and lengthened clock-to-Q and the reset pulse by 44 to 75 ps. No fixed gate
+       delay fits 250 to 350 ps over the corners' 2:1 spread.
+     - medium
+     - An inverter buffers each flip-flop output before the split. Only the pulse's
+       lower bound is held, at fast_hot. The upper bound is missed at typical and
+       slow_cold and stands in the README's budgets.
+     - ``offset.reset_pulse_ps``

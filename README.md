@@ -86,16 +86,16 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | Bench | What it runs | Figures |
 |---|---|---|
 | `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples, and each run keeps both sweeps in `pump_sweep.data` | `mismatch_pct`, `icp_ua` |
-| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4, 0.6 and 0.8 V, the divider at the VCO's top speed, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, the phase margin of every ratio with the Kvco of its searched code at its lock voltage, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_phase_margin_deg`, `logic_failures` |
-| `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, then side by side 0.8 us from 10 mV above it (settling) and 1 us from it (locked state), each with the first reference edge on the first fb edge; `locked_vctrl_v` is the locked run's mean over its last four reference periods; the loop model from the same start, on this corner's block runs and the tuning runs' points | `settle_us`, `static_phase_offset_ps`, `offset_drift_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `model_settle_us`, `model_error_pct` |
+| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4 and 0.8 V, with its hold-level point between them (the bench fails on a tuning that is not monotonic), the divider at the VCO's top speed for 3.2 divided periods, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, the phase margin of every ratio with the Kvco of its searched code at its lock voltage, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_phase_margin_deg`, `logic_failures` |
+| `lock` | the search's trial codes, the VCO's tuned lock voltage on the first divider cell and the output buffer, the loop model from 10 mV above it, the offset bench's own deck at the corner, and the pump's inner nodes after six events at that balance; then side by side the settling run from 10 mV above the tuned voltage (reference on the first fb edge, lasting 1.25 times the model's settling and one window more) and the locked run (nine reference periods from the tuned voltage, reference at the bench's balance, pump nodes as they stand between events); a pre-run of the VCO and divider alone finds each run's first fb edge | `settle_us`, `settled_phase_error_ps`, `static_phase_offset_ps`, `locked_skew_ps`, `bench_balance_ps`, `offset_gap_ps`, `offset_movement_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `model_settle_us`, `model_error_pct` |
 | `margin` | the pump's Icp and the loop filter's R, C1 and C2 from block runs at the corner, then the loop model's phase margin for every ratio of both ranges at Kvco/f of 0.30 and 0.60 /V | `phase_margin_deg`, `crossover_mhz` |
-| `acquire` | the search's trial codes, then 1.2 us of closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference | `frequency_error_pct`, `settle_us`, `hold_level_v` |
+| `acquire` | the search's trial codes, then the closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference, released one reference period after the start and run for 0.65 us after the release | `frequency_error_pct`, `settle_us`, `hold_level_v` |
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the reference at the bank gate at the 960 MHz operating point | `period_jitter_ps` |
 | `vcostart` | the supply ramped from zero in 100 ns with every node at zero, the VCO's threshold reference and ring after it | `reference_start_ns` |
 | `flow` | `rtl/band_select.sv` through the kit's OpenROAD flow (`flow/config.mk`, `flow/band_select.sdc`) on a 140 um die with two threads: repair at the slow and fast Liberty corners, fillers placed before detailed routing; then on the final layout OpenSTA at both corners with the extracted SPEF and a 5 % derate, and the router's violations, the kit's KLayout deck without its global density rules, antennas, placement, unrouted nets and Liberty's slew, capacitance and fanout limits | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `logic` | `rtl/band_select.sv` around the loop model in Icarus, at typical only, one run for each VCO table in `tests/cases/logic_*.params`: the reset test (rst_n asserted at power-up, in lock, in a count and with the VCO stopped, with fb undriven and ratio and range unknown or changing during reset, every output checked 1 ns after every reference edge) and 19 directed tests (typical, slow and fast tables, code 15, code 0, a VCO too fast for any code, fb stuck low, a start 13.5 us late, counts past 255 in a trial and in the final comparison, ratio and range changes during and after the search, reset during the search) | `failures`, `unknown_outputs`, `tests` |
-| `offset` (`signoff/pfd.toml`) | the drawn PFD driving the drawn pump with the core's 4 fF route loads, out held at 0.6 V; the skew at the PFD pins at which the net pump charge per period is zero | `static_phase_offset_ps`, `balance_skew_ps`, `icp_ua`, `reset_pulse_ps` |
+| `offset` (`signoff/pfd.toml`) | the drawn PFD driving the drawn pump with the core's 4 fF route loads, out held at 0.6 V, ref through 50 ohm and fb through a copy of the divider's output buffer; three runs: coincident sources, coincident pins, and the skew at which the net pump charge per period is zero | `static_phase_offset_ps`, `balance_skew_ps`, `drive_skew_ps`, `release_skew_ps`, `input_skew_ps`, `icp_ua`, `reset_pulse_ps` |
 | `pump_ripple` (`signoff/chargepump.toml`, outside the rows) | the PFD driving the pump into the loop filter with aligned inputs | ripple, UP and DN charge and pulse starts |
 
 Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N over the time of four reference periods, stamped at the end of the window. The settling time is the instant, interpolated between two stamps, after which every window stays within 0.1 %. These measurements live in `tools/pllmeasure.py` with their tests in `tests/`. The 20 uA bias enters through one rppd resistor from the corner's supply (`benches/ibias_feed.spice`) in every bench.
