@@ -19,7 +19,7 @@ HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_MARGIN = 1.25
 MODEL_RUN_NS = 1000
-LOCKED_PERIODS = 9
+LOCKED_PERIODS = 10
 ACQUIRE_US = 0.65
 PRERUN_NS = 66
 MOVEMENT_PERIODS = 8
@@ -127,14 +127,13 @@ def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state
         start.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(state.items())))
     includes = ("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice")
 
-    # find the first divided edge after align falls on the VCO and divider alone, vctrl held at vstart
-    point = {"code": code, "range": HIGH_RANGE, "vctrl": vstart}
+    # find the first divided edge after align falls, reference held low
     deck = os.path.join(work, f"{name}_prerun.spice")
-    spicerun.write_deck(deck, f"{name} pre-run", env, vcochar.circuit(vdd, RATIO_N - 32, divider=True),
-                        vcochar.control([point], vdd, f"{name}_prerun", run_ns=PRERUN_NS, saves="fb"),
-                        includes=("spice/divider.spice", "benches/ibias_feed.spice"))
+    body = core(vdd, code) + start + ["Vref refsrc 0 0"]
+    spicerun.write_deck(deck, f"{name} pre-run", env, "\n".join(body),
+                        transient(PRERUN_NS * 1e-9, "fb", f"{name}_prerun.data"), includes=includes)
     spicerun.run_ngspice(deck, os.path.join(work, f"{name}_prerun.log"), 1800)
-    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}_prerun_0.data"))
+    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}_prerun.data"))
     first_fb = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
     if first_fb.size == 0:
         raise pllmeasure.MeasurementError(f"{name} pre-run gave no divided edge")

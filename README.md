@@ -12,11 +12,11 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 | Block | File | Circuit |
 |---|---|---|
-| PFD | `spice/pfd.spice` | identical two-inverter buffers on ref and fb, two resettable flip-flops with an AND reset, upb through an inverter and dn through a matched transmission gate; hold forces reset; drawn in `layout/pfd.py` |
-| Charge pump | `spice/chargepump.spice` | 40 uA, switches in the sources of the mirror outputs, a short cascode on each output, park paths that hold the idle sources at vdd/2, and the bias mirror, drawn in `layout/chargepump.py` |
+| PFD | `spice/pfd.spice` | identical two-inverter buffers on ref and fb, two resettable flip-flops with an AND reset, and the same switch drive on both sides: the buffered flip-flop output splits into an inverter and an always-on transmission gate that meet in a weak cross-coupled pair, UP takes the complement (upb) and DN the true output (dn), and each spare output carries a copy of the other switch's gate load; hold forces reset; drawn in `layout/pfd.py` |
+| Charge pump | `spice/chargepump.spice` | 40 uA, switches in the sources of the mirror outputs (a 20u PMOS UP switch against an 8u NMOS DN switch, so that equal edges give equal charge), a short cascode on each output, park paths that hold the idle sources at vdd/2, and the bias mirror, drawn in `layout/chargepump.py` |
 | Loop filter | `spice/loopfilter.spice` | 30 kOhm rsil, 36 pF and 0.25 pF cap_cmim |
 | VCO | `spice/vco.spice` | four pseudo-differential current-starved stages with keepers, ratiometric tuning (a fixed part from its own threshold reference, Iref = Vgs/R, plus a degenerated V-to-I), 4-bit binary bank, range pin, switched rppd hold divider that weights vdd against a threshold diode |
-| 2/3 cell, divider | `spice/divcell.spice`, `spice/divider.spice` | truly modular divider of five TSPC 2/3 cells, N = 32 + ratio, align resets every cell |
+| 2/3 cell, divider | `spice/divcell.spice`, `spice/divider.spice` | truly modular divider of five TSPC 2/3 cells, N = 32 + ratio, align resets every cell, and an fb buffer strong enough that fb's edge reaches the rail as the reference's does |
 | Output buffer | `spice/clkbuf.spice` | three inverters into 50 fF |
 | Top | `spice/pll.spice` | the blocks and the estimated wire loads between them |
 | Band select | `rtl/band_select.sv` | successive approximation over the 4-bit code, then the nearer of the two codes around the target over 128 reference periods, and a confirming count |
@@ -108,7 +108,7 @@ The loop model (`rtl/pll_model.sv`, described in the Merpace loop model document
 
 The PFD and the charge pump with its bias mirror are drawn by short KLayout scripts, `layout/pfd.py` and `layout/chargepump.py`, which place the kit's PCells one at a time and wire them on a fixed plan. `make layout` runs both with `$PYTHON_EXE` and writes `build/gds/pfd.gds` and `build/gds/chargepump.gds`. The GDS files are built in CI and never committed.
 
-In the PFD, PMOS devices sit in one row under an n-well and NMOS devices in a row below. Strips are wired on Metal2 to Metal3 tracks in three channels, and Metal4 spines join a net's channels. The UP half, with the ref buffer, is on the left and the DN half, with the fb buffer, is its mirror on the right, with every device, track and spine at the mirrored place. The reset logic sits between them. The cell is 83.4 um by 13.7 um.
+In the PFD, PMOS devices sit in one row under an n-well and NMOS devices in a row below. Strips are wired on Metal2 to Metal3 tracks in three channels, and Metal4 spines join a net's channels. The UP half, with the ref buffer, is on the left and the DN half, with the fb buffer, is its mirror on the right, with every device, track and spine at the mirrored place. Each half ends in the same switch drive, so only the load copies on the spare outputs differ between the halves. The reset logic sits between them. The cell is 115.0 um by 14.2 um.
 
 ![PFD layout](doc/pfd_layout.png)
 
