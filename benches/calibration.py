@@ -226,6 +226,7 @@ def main():
         print(f"model_acquisition_us = {model[0]:.4f}")
         print(f"model_phase_margin_deg = {model[1]:.2f}")
         print(f"logic_failures = {model[2]}")
+    spicerun.print_cpu_time()
     return 0
 
 

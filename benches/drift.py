@@ -59,6 +59,7 @@ def main():
         print(f"  searched at {searched_at:+.0f} C, run at {run_at:+.0f} C: worst range {high}, ratio {n}, code {band} "
               f"locks at {volts:.3f} V, margin {margin * 1e3:.0f} mV", flush=True)
     print(f"drift_coverage_margin_mv = {1e3 * min(margins):.1f}")
+    spicerun.print_cpu_time()
     return 0
 
 

@@ -298,6 +298,7 @@ def main():
     env = spicerun.corner()
     print(f"{sys.argv[1]} at {env['name']}: ratio {RATIO_N}, range {HIGH_RANGE}", flush=True)
     {"lock": lock, "acquire": acquire}[sys.argv[1]](env)
+    spicerun.print_cpu_time()
     return 0
 
 

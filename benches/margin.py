@@ -38,6 +38,7 @@ def main():
     print(f"  least at range {high}, ratio {n}, Kvco/f {slope} /V: crossover {crossover / 1e6:.3f} MHz", flush=True)
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")
+    spicerun.print_cpu_time()
     return 0
 
 

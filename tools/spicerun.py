@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 
@@ -151,3 +152,11 @@ def run_icarus(sources, arguments, workdir, timeout_s=300):
     if result.returncode != 0 or "ERROR" in result.stdout:
         raise SimulationError("vvp: " + (result.stdout + result.stderr).strip())
     return result.stdout
+
+
+def print_cpu_time():
+    """Print the CPU seconds of this bench and every simulation it ran, for the run time records."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {total:.0f}")

@@ -1,0 +1,52 @@
+"""Tests of the deck helpers that the command benches share."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import spicerun  # noqa: E402
+
+NETLIST = """* two cells
+.subckt pump upb dn out vdd vss
+XMsw src upb vdd vdd sg13_lv_pmos w=20u l=0.13u
+XMmirror casc gate src vdd sg13_lv_pmos w=8u l=1u
+Xcap gate vss cap_cmim w=40u l=40u
+Cw0 casc out 1.5e-16
+Cw1 src 0 2e-16
+.ends pump
+.subckt other a b
+XMx a b a a sg13_lv_nmos w=1u l=0.13u
+.ends other
+"""
+
+
+def test_kit_path_fails_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spicerun.SimulationError, match="PDK_ROOT"):
+        spicerun.kit_path("libs.tech")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.osdi_lines()
+
+
+def test_kit_path_under_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    assert spicerun.kit_path("libs.tech", "ngspice") == "/kits/ihp-sg13g2/libs.tech/ngspice"
+
+
+def test_figures_reads_named_values_and_fails_on_a_missing_one():
+    output = "running\nbalance_skew_ps = -16.02\nicp_ua = 27.1\nstate_0             =  5.1e-01\n"
+    values = spicerun.figures(output, ("balance_skew_ps", "state_0"))
+    assert values == {"balance_skew_ps": -16.02, "state_0": 0.51}
+    with pytest.raises(spicerun.SimulationError, match="drive_skew_ps"):
+        spicerun.figures(output, ("balance_skew_ps", "drive_skew_ps"))
+
+
+def test_subcircuit_nodes_are_the_inner_nets_of_one_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    nodes = spicerun.subcircuit_nodes(str(path), "pump", ("upb", "dn", "out", "vdd", "vss"))
+    assert nodes == ["casc", "gate", "src"]
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.subcircuit_nodes(str(path), "missing", ())
