@@ -188,26 +188,30 @@ def lock(env):
     print(f"  searched code {code}", flush=True)
     vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
     print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        modelled = pool.submit(model_lock, env, code, vtuned, ftuned, slope, tuned_points)
-        balance = offset_balance(env)
-        print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
-        state = pump_state(env, vtuned, balance)
-        model_settle = modelled.result()
-
     # Settling from 10 mV above lock, with ref on the first fb edge, and the locked state beside it.
-    # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
-    # at the offset bench's balance and the pump's slow nodes as they stand between events.
     # The settling run lasts 1.25 times the model's settling and one window more. A loop slower
     # than that misses the model agreement row anyway, and the bench then fails on too short a run.
     period = 1 / pllmeasure.REFERENCE_HZ
-    lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
+
+    def settling_run():
+        model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
+        lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
+        return model_settle, closed_loop(env, "lock", code, vtuned + 0.010, lock_s)
+
+    # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
+    # at the offset bench's balance and the pump's slow nodes as they stand between events.
+    def locked_run():
+        balance = offset_balance(env)
+        print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
+        state = pump_state(env, vtuned, balance)
+        return balance, closed_loop(env, "locked", code, vtuned, (LOCKED_PERIODS + 0.2) * period, True,
+                                    balance, state)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(closed_loop, env, "lock", code, vtuned + 0.010, lock_s)
-        locked = pool.submit(closed_loop, env, "locked", code, vtuned, (LOCKED_PERIODS + 0.2) * period, True,
-                             balance, state)
-        data, ref_edges, fb_edges = settling.result()
-        held, held_ref, held_fb = locked.result()
+        settling = pool.submit(settling_run)
+        locked = pool.submit(locked_run)
+        model_settle, (data, ref_edges, fb_edges) = settling.result()
+        balance, (held, held_ref, held_fb) = locked.result()
 
     # settling, and the phase error left in the four periods after its window
     end = data["time"][-1]
