@@ -16,13 +16,36 @@ Fix: the lock bench now runs the offset bench's own deck at its corner and takes
 which the pump's charge balances. It then runs the PFD and the pump alone for six events at
 that skew with the output held at the tuned voltage, and reads every inner node of the pump
 3 ns after the last event. The locked run starts with C1 and C2 at the tuned voltage, the
-reference placed at the balance, and the pump's inner nodes at those values, and it lasts
-eleven reference periods.
+pump's inner nodes at those values, and the reference placed at the balance against the
+first fb edge of a pre-run of the whole core from the same state. It lasts ten reference
+periods.
 
-On the old PFD and the extracted pump at slow_cold (lock bench of this change, outside CI)
-the first skew is -23.8 ps, at the bench's balance of -23.52 ps, with no kick. The skew then
-moves by a factor of about 0.7 a period to the loop's own equilibrium near -38 ps: -27.0,
--30.0, -32.4, -34.1, -35.3, -36.1, -36.7, -37.1, -37.4, -37.6 and -37.7 ps. The mean control
-voltage over the last four periods is 0.5751 V, equal to the tuned voltage. What remains of
-that transient is the gap between the loop and the offset bench, which the note on that gap
-explains.
+A pre-run of the VCO and divider alone was tried first, because it is lighter. It placed the
+reference 7 ps (typical) to 29 ps (fast_hot) away from the balance, because the pump's
+state moves vctrl a little before the first edge, and the offset then still moved by 1.7 to
+2.1 ps over the last eight periods. The pre-run on the whole core removed that error.
+
+On the drawn PFD with its shared drive and the extracted pump (lock bench of this revision at
+slow_cold and fast_hot, outside CI), the skew per period was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset bench's balance
+     - Locked run, fb - ref per period
+     - Movement over the last eight
+   * - slow_cold
+     - -16.02 ps
+     - -16.29, -16.20, -16.78, -17.21, -17.48, -17.58, -17.65, -17.73, -17.78, -17.82,
+       -17.85 ps
+     - 0.64 ps
+   * - fast_hot
+     - 12.90 ps
+     - 12.69, 9.33, 7.55, 7.67, 8.10, 8.11, 8.00, 8.04, 8.18, 8.03, 8.18 ps
+     - 0.51 ps
+
+The first skew lies within 0.3 ps of the balance and there is no kick. What moves after it
+is the gap between the loop and the offset bench (1.8 ps at slow_cold, 4.8 ps at fast_hot),
+which the note on the fb edge explains in part. The mean control voltage over the last four
+periods equals the tuned voltage to 0.1 mV at both corners.

@@ -23,44 +23,47 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit 2971eb6, this landing). The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The model rows run the real-number model on parameters that the same bench takes from block runs at its corner. Rows that are not met are listed in `signoff/pending` with their reasons. The planted faults `fault_filter_value` and `fault_search_decision` of the core's configuration are both caught.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit 60d73f4, this landing), which passed and ended in SIGNOFF PASS for all three configurations. The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The model rows run the real-number model on parameters that the same bench takes from block runs at its corner. The stretch row jitter is missed and gates nothing. Items that are open outside the rows (the CI time, the jitter stretch and the crossings) are listed in `signoff/pending` with their reasons. The planted faults `fault_filter_value` and `fault_search_decision` of the core's configuration, and `fault_pump_sizing` and `fault_pump_layout` of the pump's, are all caught.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Status |
 |---|---|---|---|---|---|---|
-| loop_typical, loop_corners: frequency error after acquisition, N = 48 | at most 0.1 % | 0.0228 % | 0.0789 % | 0.0528 % | extracted PFD and pump | met |
-| acquisition: N = 48 from 0.6 V on the searched code | at most 1.5 us | 0.212 us | 0.915 us | 0.308 us | model | met |
-| lock: settling from 10 mV above lock | at most 0.6 us | 0.238 us | 0.353 us | 0.212 us | extracted PFD and pump | met |
-| static_phase_offset | at most 40 ps | 1.76 ps | 41.07 ps | 15.16 ps | extracted PFD and pump | not met at slow_cold, attempt 3 of 3 |
-| vctrl_ripple (own row) | at most 10 mV | 3.97 mV | 4.46 mV | 7.43 mV | extracted PFD and pump | met |
-| coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 156.4 mV | 109.8 mV | 152.7 mV | schematic | met |
-| pump_mismatch: worst of 20 samples | at most 8 % | 2.65 % | 3.74 % | 3.10 % | extracted pump | met |
-| phase_margin: least over every ratio of both ranges | at least 50 deg | 76.3 deg | 75.6 deg | 72.4 deg | model | met |
+| loop_typical, loop_corners: frequency error 0.65 us after the release, N = 48 | at most 0.1 % | 0.0411 % | 0.0191 % | 0.0853 % | extracted PFD and pump | met |
+| acquisition: N = 48 from 0.6 V on the searched code | at most 1.5 us | 0.222 us | 0.904 us | 0.305 us | model | met |
+| lock: settling from 10 mV above lock | at most 0.6 us | 0.241 us | 0.366 us | 0.220 us | extracted PFD and pump | met |
+| static_phase_offset: mean fb - ref over the last four periods of the locked run | at most 40 ps | 14.89 ps | 17.79 ps | 8.11 ps | extracted PFD and pump | met |
+| offset_settled (own row): movement of the skew over the locked run's last eight periods | at most 1 ps | 0.30 ps | 0.64 ps | 0.51 ps | extracted PFD and pump | met |
+| offset_agreement (own row): locked run against the offset bench's balance | at most 5 ps | 0.08 ps | 1.77 ps | 4.79 ps | extracted PFD and pump | met |
+| settled_phase_error (own figure, no limit): mean skew over the four periods after the lock row's window | none | 373 ps | 628 ps | 250 ps | extracted PFD and pump | printed |
+| vctrl_ripple (own row) | at most 10 mV | 5.58 mV | 7.49 mV | 5.74 mV | extracted PFD and pump | met |
+| coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 156.3 mV | 109.3 mV | 157.3 mV | schematic | met |
+| pump_mismatch: worst of 20 samples | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | met |
+| phase_margin: least over every ratio of both ranges | at least 50 deg | 76.35 deg | 75.59 deg | 72.43 deg | model | met |
 | filter_margin (own row): least over every ratio, Kvco/f 0.30 and 0.60 /V | at least 50 deg | 75.6 deg | 75.3 deg | 72.3 deg | model | met |
-| power in lock at 960 MHz | at most 1.6 mW | 0.899 mW |  |  | extracted PFD and pump | met |
-| model_agreement: model settling against the lock row's | at most 20 % | 0.0 % (0.238 us) | 15.0 % (0.300 us) | 2.1 % (0.217 us) | model against extracted PFD and pump | met |
+| power in lock at 960 MHz | at most 1.6 mW | 0.908 mW |  |  | extracted PFD and pump | met |
+| model_agreement: model settling against the lock row's | at most 20 % | 2.92 % | 19.54 % | 3.02 % | model against extracted PFD and pump | met, with 0.5 % to spare at slow_cold |
 | jitter (stretch), .noise estimate | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic, estimate | not met, gates nothing |
 | logic_search: band_select around the model, every ratio of both ranges | 0 failures | 0 | 0 | 0 | RTL and model | met |
-| logic_bench: directed tests around the model | 0 failures | 0 of 23 |  |  | RTL | met |
-| logic_reset: unknown output bits after reset | 0 | 0 |  |  | RTL | met |
-| logic_setup_slack, logic_hold_slack: worst of the kit's slow and fast Liberty corners, 5 % derate | at least 0 ns | 13.909 ns, 0.0947 ns |  |  | routed band select | met |
-| logic_violations: router, KLayout deck, antennas, placement, electrical limits | 0 | 0 |  |  | routed band select | met |
-| division_ratio (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
-| band_search_release (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
-| latched_start (own row) | 0 failures | 0 | 0 | 0 | schematic | met |
-| drift_coverage (own row, tt and 1.2 V) | at least 0 mV | 57.9 mV |  |  | schematic | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 |  |  | RTL | met |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 13.909 ns, 0.0947 ns |  |  | routed band select | met |
+| logic_violations | 0 | 0 |  |  | routed band select | met |
+| division_ratio, band_search_release, latched_start (own rows) | 0 | 0 | 0 | 0 | schematic | met |
+| drift_coverage (own row, tt and 1.2 V) | at least 0 mV | 57.8 mV |  |  | schematic | met |
 | reference_startup (own row) | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic | met |
-| pfd.toml: static_phase_offset at the balance of UP and DN charge | at most 40 ps | 0.49 ps | 23.52 ps | 13.64 ps | extracted PFD and pump | SIGNOFF PASS |
-| chargepump.toml: pump_mismatch, DRC, LVS, faults |  | 2.65 % at typical, both faults caught |  |  | extracted pump | SIGNOFF PASS |
+| pfd.toml: static_phase_offset at the balance of UP and DN charge | at most 40 ps | 14.98 ps | 16.02 ps | 12.90 ps | extracted PFD and pump | SIGNOFF PASS |
+| pfd.toml: drive_skew (own row) | -5 to 5 ps | -1.4 ps | -3.1 ps | 0.9 ps | extracted PFD and pump | SIGNOFF PASS |
+| chargepump.toml: pump_mismatch at every corner, DRC, LVS, faults | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | SIGNOFF PASS |
 
-The searched code for N = 48 is 4 at typical, 7 at slow_cold and 3 at fast_hot, and the locked run's mean control voltage is 0.6068, 0.5751 and 0.5648 V, equal to the VCO's static tuning to 0.1 mV, with Kvco/f of 0.49, 0.42 and 0.56 /V there. The hold level is 0.593, 0.593 and 0.604 V. Icp is 40.1, 28.3 and 53.6 uA (calibration). The pump with both output paths cascoded alike and both idle sources parked on vdd/2 brings the ripple under 10 mV and the offset to 1.8 ps at typical and 15.2 ps at fast_hot. At slow_cold the loop settles at 41.1 ps, 1.1 ps over the row, while the offset bench balances the same drawn PFD and pump at 23.5 ps (`doc/notes/pump-ripple-channel-charge.rst`). The locked run now lasts 1 us from the tuned voltage, and its offset moves by 0.07, 3.9 and 0.13 ps over its last eight reference periods. At slow_cold the acquire run's error at its end, 0.079 %, is close to the 0.1 % limit, though the loop is within 0.1 % from 0.54 us after the release.
+The searched code for N = 48 is 4 at typical, 7 at slow_cold and 3 at fast_hot, and the locked run's mean control voltage is 0.6068, 0.5751 and 0.5648 V, equal to the VCO's static tuning to 0.1 mV, with Kvco/f of 0.49, 0.42 and 0.56 /V there.
+
+The specification's static phase offset is a static figure. A start within 10 mV of the locked value includes the start at the locked value itself, so the offset is read on the locked run, which starts there with the reference at the offset bench's balance and the pump's slow nodes as they stand between events, and lasts ten reference periods (`doc/notes/lock-bench-equilibrium-start.rst`). The lock row's own run is no static figure: after its 0.1 % settling the 10 mV step still leaves several hundred picoseconds of phase error, which the filter's wide pole-zero spread makes slow to decay, and the table prints it as settled_phase_error. Both UP and DN now drive the pump through one circuit, and the pump's wider UP switch balances the charge of the two switches at equal edges (`doc/notes/pfd-drive-edge-skew.rst`, `doc/notes/pump-switch-charge-balance.rst`). The closed loop and the offset bench had disagreed by 18 ps at slow_cold, because the PFD's fb input stage tripped late on the rounded top of the divider's fb edge. The fb buffer is now three times stronger, and the offset bench drives fb through a copy of it (`doc/notes/bench-offset-fb-edge.rst`). The offset misses the 10 ps aim at typical and slow_cold, and its agreement row has 0.2 ps to spare at fast_hot.
 
 ![Lock at typical](doc/lock_typical.png)
 
-The plot shows the lock bench at typical from the clean-clone run of commit b4780ca, before the skewed ring (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the loop's own locked control voltage.
+The lock bench at typical in the clean-clone run of 60d73f4 (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the tuned control voltage.
 
 ![Acquisition at slow_cold](doc/acquire_slow_cold.png)
 
-The acquire bench at slow_cold in the run of commit b4780ca, which ran 1.7 us: the loop settles within 0.1 % 0.71 us after the release.
+The acquire bench at slow_cold in the same run: the loop settles within 0.1 % 0.52 us after the release.
 
 ## Sign-off
 
@@ -144,24 +147,25 @@ The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a stat
 
 ## Run time
 
-Measured in the clean-clone run above on 8 cores with nothing else running: 61 min 41 s of wall time and 466 CPU minutes (user and system time of the whole `.ci/run`), with every bench and corner running. That misses the 60 minutes by 1 min 41 s, and the 30 aimed at. The runs of b27df64 and of the landing's first try, aefffc9, before its unit slip in model_error_pct was mended, with the same closed loops, took 50 min 32 s and 53 min 44 s, so the wall time varies by some minutes from run to run. The CPU time is about twice what a machine with two cores could give in 120 minutes. The core's configuration asks for 12 jobs so that its nine closed loops start at once, and the sweeps of calibration and drift run their ngspice processes at a lower priority beside them. The PFD's and the pump's configurations run beside the core's, one job each.
+Measured in the clean-clone run of 60d73f4 on 8 cores with nothing else running: 52 min 51 s of wall time and 400.7 CPU minutes (user and system time of the whole `.ci/run`). That misses both the 40 minutes and the 200 CPU minutes, which CI must keep so that it fits a machine with two cores, and `ci_time` stands in `signoff/pending` as attempt 1 of 3. The run of 2971eb6 before this revision took 61 min 41 s and 466 CPU minutes.
 
-| Bench at typical, in the clean-clone run of 2971eb6 | Wall time | Of which |
-|---|---|---|
-| lock | about 39 min | 4 trial codes 28 s in parallel, 3 tuning runs on the first divider cell 81 s, the model's block runs 55 s, then 0.8 us settling (1920 s with its pre-run) beside the 1 us locked run (2164 s with its pre-run) |
-| acquire | about 50 min | 4 trial codes 28 s in parallel, 1.2 us of closed loop 2904 s |
-| calibration, drift | the rest of the run | niced sweeps, 4 ngspice processes each |
-| flow (`signoff sim` outside CI, 2ae1afb) | 2 min 38 s | 2.8 CPU minutes on two threads: the flow from synthesis to the final report about 1.5 min, the KLayout deck 65 s, the final timing and checks a few seconds |
-| logic, measured alone with `signoff sim` at typical, outside that run | 9 s | 8 Icarus runs in turn, the longest 4.0 s (the typical table's 10 tests), and 9 s of CPU time |
+| Bench, CPU seconds from its own `cpu_s` figure | typical | slow_cold | fast_hot | Sum |
+|---|---|---|---|---|
+| lock (two closed loops of 0.52 to 0.59 us, their pre-runs, the offset deck, tuning and model) | 3179 | 2999 | 3428 | 160 min |
+| acquire (one closed loop of 0.71 us) | 1745 | 1563 | 1941 | 87 min |
+| calibration (32 + 38 VCO runs, 8 divider runs, the model) | 1731 | 1767 | 1913 | 90 min |
+| drift (tt and 1.2 V only) | 1477 |  |  | 25 min |
+| margin | 3 | 3 | 3 | under 1 min |
+| the rest (pump samples, jitter, vcostart, flow, logic, the PFD's and the pump's configurations with their DRC, LVS and faults, tests) |  |  |  | about 38 min |
 
-Alone on one core a closed loop runs at about 1 s for each ns simulated (1830 s for the acquire run at typical, outside CI). A 36 ns VCO run on the whole divider took about 50 s; on the first divider cell it takes 10 to 13 s.
+The closed loops set both figures. Alone on one core the core runs at about 1.2 s of CPU per simulated ns, but with every core busy it took 2 to 2.5 s in this run, with a load of about 25 on the 8 cores. A 40 ns piece of the core run two and five at a time cost the same CPU time, so the extra cost comes with the full load of the run. The niced sweeps of calibration and drift waited for the closed loops and set the wall time. What this revision cut is simulated time: per corner 1.3 us of closed loop against 3.3 us before (the locked run from its equilibrium, the settling run from the model's settling, acquisition 0.65 us after an earlier release), and shorter VCO table runs and divider runs. The next levers are fewer closed loops at once, so that each runs near its lone cost, and the divider runs of calibration (about 14 minutes of CPU per corner).
 
 ## Budgets that the design still contradicts
 
 - **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.1 uA at typical and 53.6 uA at fast_hot (calibration, extracted pump, clean-clone run of b27df64). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
 - **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8, schematic VCO). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (VCO runs on the schematic, outside CI) (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
-- **Pump offset at slow_cold.** With both output paths cascoded alike the ripple is met at every corner, but the loop settles at 41.1 ps at slow_cold, about 18 ps more than the offset bench gives for the same drawn blocks, and the cause of that gap was not found (`doc/notes/pump-ripple-channel-charge.rst`).
-- **PFD reset pulse.** 338 ps at typical, 534 ps at slow_cold and 249 ps at fast_hot on the extracted PFD, against 250 to 350 ps.
+- **Static phase offset aim.** The row's 40 ps is met at every corner, but the loop reads 14.9 ps at typical and 17.8 ps at slow_cold against an aim of 10 ps (clean-clone run of 60d73f4). No size of the UP switch moved slow_cold without overshooting the other corners (`doc/notes/pump-switch-charge-balance.rst`).
+- **PFD reset pulse.** 418 ps at typical, 661 ps at slow_cold and 289 ps at fast_hot on the extracted PFD (clean-clone run of 60d73f4), against 250 to 350 ps. Only the lower bound, which the pump needs, is held. No fixed gate delay fits the window over the corners' 2:1 spread (`doc/notes/pfd-reset-pulse-fast-hot.rst`).
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
 
 The Merpace datasheet gives the pins, the calibration procedure for each range and the results for a chip that instantiates the macro. The VCO's design and its corner tables are in `doc/vco.rst`. The plan revision of this landing is in `doc/plan_revision.rst`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
