@@ -164,7 +164,8 @@ The cause is fixed where it arises, and the offset bench is made to stand for th
   fast_hot the input skew was -6.9, -11.0 and -12.5 ps. Three times is the smallest
   worst case over the two corners. Larger input inverters in the PFD made it worse
   (+22.3 ps at four times), because they load fb more.
-- The offset bench drives fb through a copy of that buffer and the 10 fF fb route. The
+- The offset bench drives fb from a 50 ohm source through a copy of that buffer and the 10 fF
+  fb route. Without the 50 ohm the stronger buffer stopped the run with "timestep too small". The
   first of its three runs has coincident sources and finds the buffer's delay, the second
   puts the pins together, where the drive and input skews are read and the slope is taken,
   and the third refines the balance.

@@ -98,7 +98,7 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | `vcostart` | the supply ramped from zero in 100 ns with every node at zero, the VCO's threshold reference and ring after it | `reference_start_ns` |
 | `flow` | `rtl/band_select.sv` through the kit's OpenROAD flow (`flow/config.mk`, `flow/band_select.sdc`) on a 140 um die with two threads: repair at the slow and fast Liberty corners, fillers placed before detailed routing; then on the final layout OpenSTA at both corners with the extracted SPEF and a 5 % derate, and the router's violations, the kit's KLayout deck without its global density rules, antennas, placement, unrouted nets and Liberty's slew, capacitance and fanout limits | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 | `logic` | `rtl/band_select.sv` around the loop model in Icarus, at typical only, one run for each VCO table in `tests/cases/logic_*.params`: the reset test (rst_n asserted at power-up, in lock, in a count and with the VCO stopped, with fb undriven and ratio and range unknown or changing during reset, every output checked 1 ns after every reference edge) and 19 directed tests (typical, slow and fast tables, code 15, code 0, a VCO too fast for any code, fb stuck low, a start 13.5 us late, counts past 255 in a trial and in the final comparison, ratio and range changes during and after the search, reset during the search) | `failures`, `unknown_outputs`, `tests` |
-| `offset` (`signoff/pfd.toml`) | the drawn PFD driving the drawn pump with the core's 4 fF route loads, out held at 0.6 V, ref through 50 ohm and fb through a copy of the divider's output buffer; three runs: coincident sources, coincident pins, and the skew at which the net pump charge per period is zero | `static_phase_offset_ps`, `balance_skew_ps`, `drive_skew_ps`, `release_skew_ps`, `input_skew_ps`, `icp_ua`, `reset_pulse_ps` |
+| `offset` (`signoff/pfd.toml`) | the drawn PFD driving the drawn pump with the core's 4 fF route loads, out held at 0.6 V, ref through 50 ohm and fb from a 50 ohm source through a copy of the divider's output buffer; three runs: coincident sources, coincident pins, and the skew at which the net pump charge per period is zero | `static_phase_offset_ps`, `balance_skew_ps`, `drive_skew_ps`, `release_skew_ps`, `input_skew_ps`, `icp_ua`, `reset_pulse_ps` |
 | `pump_ripple` (`signoff/chargepump.toml`, outside the rows) | the PFD driving the pump into the loop filter with aligned inputs | ripple, UP and DN charge and pulse starts |
 
 Frequency is measured from divided-edge instants at the PFD's fb pin, as 4·N over the time of four reference periods, stamped at the end of the window. The settling time is the instant, interpolated between two stamps, after which every window stays within 0.1 %. These measurements live in `tools/pllmeasure.py` with their tests in `tests/`. The 20 uA bias enters through one rppd resistor from the corner's supply (`benches/ibias_feed.spice`) in every bench.
