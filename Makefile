@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/merpace.toml
 BUILD   := build
 
-.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings datasheet clean
+.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings cost datasheet clean
 
 all: rtl
 
@@ -34,8 +34,9 @@ test-logic:
 
 # the drawn blocks' configurations run beside the core's, whose closed loops set the time
 # They run one job at a time because two fault builds at once race in the kit's PCell library.
-# The core's nine closed loops must all start at once, so it asks for more jobs than cores; its
-# sweeps run at a lower priority beside them.
+# The core's command benches take a core for each simulation from one pool as large as the machine
+# (tools/spicerun.py), the closed loops first, so the core asks for more jobs than cores and its
+# benches wait for a core rather than share one.
 signoff: rtl layout
 	signoff run signoff/pfd.toml -j 1 > $(BUILD)/signoff_pfd.log 2>&1 & \
 	signoff run signoff/chargepump.toml -j 1 > $(BUILD)/signoff_chargepump.log 2>&1 & \
@@ -60,6 +61,10 @@ unit:
 # each block's shortest bench at the crossings, outside CI
 crossings: rtl
 	$(PYTHON) tools/crossings.py
+
+# where a closed loop's CPU time goes: a piece of the lock bench's pre-run with blocks taken out, after `make sim`
+cost:
+	$(PYTHON) tools/core_cost.py
 
 # datasheet plots from the last sign-off run of the core
 datasheet:

@@ -115,7 +115,7 @@ def divider_run(env, n, slowest_hz):
     spicerun.write_deck(deck, f"divider at top speed, ratio {n}", env, vcochar.circuit(env["vdd"], n - 32, divider=True),
                         vcochar.control([point], env["vdd"], prefix, run_ns=5.0 + 3.2e9 * n / slowest_hz, saves="out fb"),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-    spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600, vcochar.NICENESS)
+    spicerun.run_ngspice(deck, os.path.join(env["dir"], prefix + ".log"), 3600)
     data = pllmeasure.read_wrdata(os.path.join(env["dir"], prefix + "_0.data"))
     fin = pllmeasure.edges(data["time"], data["v(out)"], env["vdd"] / 2)
     fb = pllmeasure.edges(data["time"], data["v(fb)"], env["vdd"] / 2)
@@ -158,7 +158,6 @@ def startup_check(env):
 
 def main():
     env = spicerun.corner()
-    vcochar.NICENESS = 10
     vdd = env["vdd"]
     print(f"calibration at {env['name']}", flush=True)
 

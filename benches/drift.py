@@ -27,7 +27,6 @@ def hold_table(env, temp):
 
 def main():
     env = spicerun.corner()
-    vcochar.NICENESS = 10
     print(f"drift at {env['name']}: search at one temperature extreme, lock at the other", flush=True)
     searched = {}
     for temp in EXTREMES:

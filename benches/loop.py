@@ -22,6 +22,8 @@ MODEL_RUN_NS = 1000
 LOCKED_PERIODS = 10
 ACQUIRE_US = 0.65
 PRERUN_NS = 66
+PRERUN_STORE_NS = 40
+RESUME_BEFORE_S = 1e-9
 MOVEMENT_PERIODS = 8
 PUMP_PORTS = ("upb", "dn", "out", "ibias", "vdd", "vss")
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
@@ -29,8 +31,8 @@ RING_KICK = ".ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={vdd}"
 SAVED = "ref fb vctrl"
 
 
-def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE):
-    """The core with its bias feed, a 50 ohm reference and the clock-tree load."""
+def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE, kick=True):
+    """The core with its bias feed, a 50 ohm reference and the clock-tree load, its ring kicked or not."""
     lines = [
         f"Vdd vdd 0 {vdd}",
         "Xfeed ibias vdd 0 ibias_feed",
@@ -41,7 +43,8 @@ def core(vdd, code, ratio=RATIO_N - 32, high=HIGH_RANGE):
     ]
     lines += [f"Vb{k} band{k} 0 {vdd * ((code >> k) & 1)}" for k in range(4)]
     lines += [f"Vr{k} r{k} 0 {vdd * ((ratio >> k) & 1)}" for k in range(5)]
-    lines.append(RING_KICK.format(vdd=vdd))
+    if kick:
+        lines.append(RING_KICK.format(vdd=vdd))
     return lines
 
 
@@ -116,9 +119,50 @@ def pump_state(env, vout, skew_s):
             for index, name in enumerate(names)}
 
 
+def checkpoint(path, before_s, driven):
+    """Node voltages at the last stored point before_s ahead of the first divided edge of a pre-run.
+
+    The pre-run stops just after fb first crosses vdd/2. Every node that no source drives is kept,
+    so that a run started from these values with .ic continues the pre-run; nodes inside the kit's
+    device models follow from them at the operating point.
+    """
+    data = pllmeasure.read_raw(path)
+    time, fb = data["time"], data["v(fb)"]
+    vdd = float(data["v(vdd)"][0])
+    first = pllmeasure.edges(time, fb, vdd / 2)
+    if first.size == 0:
+        raise pllmeasure.MeasurementError(f"{path}: no divided edge")
+    stored = np.nonzero(time <= first[0] - before_s)[0]
+    if stored.size == 0:
+        raise pllmeasure.MeasurementError(f"{path}: nothing stored {before_s * 1e9:.1f} ns before the first divided edge")
+    index = stored[-1]
+    state = {}
+    for name, values in data.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name and "(" not in name[2:-1]:
+            node = name[2:-1]
+            if node not in driven:
+                state[node] = float(values[index])
+    return first[0], float(time[index]), state
+
+
+def driven_nodes(lines):
+    """Nodes that a voltage source in these deck lines drives."""
+    nodes = {"0"}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Vv":
+            nodes.update(fields[1:3])
+    return nodes
+
+
 def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state=None):
     """The core from vstart on C1 and C2 for run_s after its first reference edge, which lies skew_s
-    before the first divided edge."""
+    before the first divided edge.
+
+    A pre-run finds the first divided edge after align falls, with the reference held low, and stops
+    there. The closed loop then continues from the pre-run's state 1 ns before that edge, with time
+    counted from there, so that the divider's first count is simulated once.
+    """
     vdd, work = env["vdd"], env["dir"]
     align_fall = 3e-9
     start = [f".ic v(vctrl)={vstart:.5f} v(xpll.xlf.nz)={vstart:.5f}", PFD_RESET_STATE.format(vdd=vdd),
@@ -127,22 +171,26 @@ def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state
         start.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(state.items())))
     includes = ("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice")
 
-    # find the first divided edge after align falls, reference held low
+    # the pre-run, every node stored from PRERUN_STORE_NS until it stops on the first divided edge
     deck = os.path.join(work, f"{name}_prerun.spice")
+    raw = f"{name}_prerun.raw"
     body = core(vdd, code) + start + ["Vref refsrc 0 0"]
-    spicerun.write_deck(deck, f"{name} pre-run", env, "\n".join(body),
-                        transient(PRERUN_NS * 1e-9, "fb", f"{name}_prerun.data"), includes=includes)
+    control = "\n".join([f"stop when v(fb) > {vdd / 2}", f"tran 10p {PRERUN_NS}n {PRERUN_STORE_NS}n 10p",
+                         "set filetype=binary", f"write {raw}"])
+    spicerun.write_deck(deck, f"{name} pre-run", env, "\n".join(body), control, includes=includes)
     spicerun.run_ngspice(deck, os.path.join(work, f"{name}_prerun.log"), 1800)
-    data = pllmeasure.read_wrdata(os.path.join(work, f"{name}_prerun.data"))
-    first_fb = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
-    if first_fb.size == 0:
-        raise pllmeasure.MeasurementError(f"{name} pre-run gave no divided edge")
-    print(f"  {name}: first divided edge {first_fb[0] * 1e9:.3f} ns", flush=True)
+    first_fb, resume_s, nodes = checkpoint(os.path.join(work, raw), RESUME_BEFORE_S, driven_nodes(body))
+    os.remove(os.path.join(work, raw))
+    print(f"  {name}: first divided edge {first_fb * 1e9:.3f} ns, run continues from {resume_s * 1e9:.3f} ns "
+          f"with {len(nodes)} node voltages", flush=True)
 
-    # closed loop from that start
+    # closed loop from that state, align low and time counted from resume_s
     deck = os.path.join(work, f"{name}.spice")
-    body = core(vdd, code) + start + [reference(vdd, first_fb[0] - skew_s)]
-    stop = first_fb[0] - skew_s + run_s
+    values = sorted(nodes.items())
+    body = core(vdd, code, kick=False) + [
+        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in values[k:k + 8]) for k in range(0, len(values), 8)
+    ] + ["Vhold hold 0 0", "Valign align 0 0", reference(vdd, first_fb - skew_s - resume_s)]
+    stop = first_fb - skew_s - resume_s + run_s
     spicerun.write_deck(deck, name, env, "\n".join(body), transient(stop, SAVED, f"{name}.data", current),
                         includes=includes)
     spicerun.run_ngspice(deck, os.path.join(work, f"{name}.log"), 3 * 3600)
@@ -184,30 +232,32 @@ def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
 
 def lock(env):
     vdd, work = env["vdd"], env["dir"]
-    code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
-    print(f"  searched code {code}", flush=True)
-    vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
-    print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
-    # Settling from 10 mV above lock, with ref on the first fb edge, and the locked state beside it.
-    # The settling run lasts 1.25 times the model's settling and one window more. A loop slower
-    # than that misses the model agreement row anyway, and the bench then fails on too short a run.
     period = 1 / pllmeasure.REFERENCE_HZ
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        # the offset bench's deck needs nothing from the tuning, so it runs beside it
+        balance_job = pool.submit(offset_balance, env)
+        code, _ = bandsearch.trial_codes_search(env, RATIO_N, HIGH_RANGE)
+        print(f"  searched code {code}", flush=True)
+        vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
+        print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
 
-    def settling_run():
-        model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
-        lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
-        return model_settle, closed_loop(env, "lock", code, vtuned + 0.010, lock_s)
+        # Settling from 10 mV above lock, with ref on the first fb edge, and the locked state beside it.
+        # The settling run lasts 1.25 times the model's settling and one window more. A loop slower
+        # than that misses the model agreement row anyway, and the bench then fails on too short a run.
+        def settling_run():
+            model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
+            lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
+            return model_settle, closed_loop(env, "lock", code, vtuned + 0.010, lock_s)
 
-    # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
-    # at the offset bench's balance and the pump's slow nodes as they stand between events.
-    def locked_run():
-        balance = offset_balance(env)
-        print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
-        state = pump_state(env, vtuned, balance)
-        return balance, closed_loop(env, "locked", code, vtuned, (LOCKED_PERIODS + 0.2) * period, True,
-                                    balance, state)
+        # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
+        # at the offset bench's balance and the pump's slow nodes as they stand between events.
+        def locked_run():
+            balance = balance_job.result()
+            print(f"  offset bench: charge balances at fb - ref = {balance * 1e12:.2f} ps", flush=True)
+            state = pump_state(env, vtuned, balance)
+            return balance, closed_loop(env, "locked", code, vtuned, (LOCKED_PERIODS + 0.2) * period, True,
+                                        balance, state)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run)
         locked = pool.submit(locked_run)
         model_settle, (data, ref_edges, fb_edges) = settling.result()
@@ -261,9 +311,11 @@ def acquire(env):
     print(f"  hold level {level:.4f} V", flush=True)
 
     # kit flip-flops clocked by the buffered reference release align on a rising edge and hold on the next falling one
+    # The request comes before the first reference edge, which releases align 10 ns after the ring's kick; the
+    # first divided edge, and with it the first event, comes some 50 ns later, when the ring has long started.
     first_ref = 10e-9
-    release_request = first_ref + 12.5e-9
-    release = first_ref + 50e-9
+    release_request = first_ref - 2.5e-9
+    release = first_ref
     body = core(vdd, code) + [
         reference(vdd, first_ref),
         f".ic v(xpll.xlf.nz)={level:.4f} v(vctrl)={level:.4f}",
@@ -300,6 +352,8 @@ def acquire(env):
 
 def main():
     env = spicerun.corner()
+    # the closed loops set the length of a whole sign-off run, so their simulations go first for a core
+    spicerun.URGENT = True
     print(f"{sys.argv[1]} at {env['name']}: ratio {RATIO_N}, range {HIGH_RANGE}", flush=True)
     {"lock": lock, "acquire": acquire}[sys.argv[1]](env)
     spicerun.print_cpu_time()

@@ -50,3 +50,52 @@ def test_subcircuit_nodes_are_the_inner_nets_of_one_cell(tmp_path):
     assert nodes == ["casc", "gate", "src"]
     with pytest.raises(spicerun.SimulationError):
         spicerun.subcircuit_nodes(str(path), "missing", ())
+
+
+def test_sweeps_take_the_cores_and_loops_a_quarter_more(monkeypatch, tmp_path):
+    monkeypatch.setenv("MERPACE_SLOTS", str(tmp_path))
+    monkeypatch.setattr(spicerun.CoreSlot, "cores", staticmethod(lambda: 2))
+    monkeypatch.setattr(spicerun, "SLOT_POLL_S", 0.01)
+    with spicerun.CoreSlot(False), spicerun.CoreSlot(True):
+        assert spicerun.CoreSlot(False)._try_slot(str(tmp_path)) is None
+        with spicerun.CoreSlot(True):
+            assert spicerun.CoreSlot(True)._try_slot(str(tmp_path)) is None
+    with spicerun.CoreSlot(False) as slot:
+        assert slot.waited_s < 1
+
+
+def test_an_urgent_request_goes_first(monkeypatch, tmp_path):
+    import threading
+    import time
+    monkeypatch.setenv("MERPACE_SLOTS", str(tmp_path))
+    monkeypatch.setattr(spicerun.CoreSlot, "cores", staticmethod(lambda: 1))
+    monkeypatch.setattr(spicerun, "SLOT_POLL_S", 0.01)
+    order = []
+
+    def take(urgent, name):
+        with spicerun.CoreSlot(urgent):
+            order.append(name)
+            time.sleep(0.05)
+
+    with spicerun.CoreSlot(False):
+        sweep = threading.Thread(target=take, args=(False, "sweep"))
+        sweep.start()
+        time.sleep(0.05)
+        loop = threading.Thread(target=take, args=(True, "loop"))
+        loop.start()
+        time.sleep(0.05)
+    sweep.join()
+    loop.join()
+    assert order == ["loop", "sweep"]
+
+
+def test_run_ngspice_reports_cpu_time_and_fails_on_errors(tmp_path, capsys):
+    deck = tmp_path / "rc.spice"
+    deck.write_text("* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 5n\nprint v(b)[10]\n.endc\n.end\n")
+    output = spicerun.run_ngspice(str(deck), str(tmp_path / "rc.log"), 60)
+    assert "v(b)[10]" in output
+    assert "s CPU" in capsys.readouterr().out
+    bad = tmp_path / "bad.spice"
+    bad.write_text("* bad\nV1 a 0 1\nR1 a b 1k\n.control\ntran 10p 5n\nrun nothing\nlet x = nonsense(\n.endc\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run_ngspice(str(bad), str(tmp_path / "bad.log"), 60)

@@ -40,6 +40,35 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Read a real ngspice raw file written with filetype=binary: {vector name: values}."""
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as exc:
+        raise MeasurementError(f"cannot read {path}: {exc}") from exc
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as exc:
+        raise MeasurementError(f"{path}: header without its sizes") from exc
+    if "complex" in fields.get("Flags", ""):
+        raise MeasurementError(f"{path}: complex data")
+    start = header.index("Variables:") + 1
+    names = [line.split("\t")[2] for line in header[start:start + count]]
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != count * points:
+        raise MeasurementError(f"{path}: {data.size} values, expected {count * points}")
+    data = data.reshape(points, count)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
 def edges(time, value, threshold, rising=True):
     """Instants where value crosses threshold, interpolated between samples."""
     time = np.asarray(time, dtype=float)

@@ -2,11 +2,16 @@
 
 import os
 import re
+import fcntl
 import resource
 import subprocess
+import tempfile
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SLOT_POLL_S = 0.25
+# benches whose runs set the CI run's length set this, and their simulations go first for a core
+URGENT = False
 OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ERROR_PATTERN = re.compile(
     r"^(Error|ERROR|.*[Ee]rror:|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*singular matrix)", re.M)
@@ -117,26 +122,109 @@ def subcircuit_nodes(netlist, name, ports):
     return sorted(nodes - set(ports) - {"0", "gnd"})
 
 
-def run_ngspice(deck, log, timeout_s, niceness=0):
-    """Run one deck in batch mode in its folder; fail on any error it prints."""
+class CoreSlot:
+    """One of the machine's cores, held by one ngspice process while it runs.
+
+    Every Merpace bench on the machine takes its slots from one folder of lock files, one file per
+    core, so that the sweeps never oversubscribe the cores. An urgent request (the closed-loop
+    benches, which set the run's length) holds a shared lock on the file 'urgent' while it waits,
+    and no other request takes a slot while one waits. Urgent requests may also take a quarter as
+    many slots again: a closed loop that waited for a core would end the whole run late, while one
+    more process on a busy core costs little CPU time. The kernel drops a dead process's locks.
+    """
+
+    def __init__(self, urgent):
+        self.urgent = urgent
+        self.handle = None
+        self.waited_s = 0.0
+
+    @staticmethod
+    def folder():
+        path = os.environ.get("MERPACE_SLOTS") or os.path.join(tempfile.gettempdir(), f"merpace-slots-{os.getuid()}")
+        os.makedirs(path, exist_ok=True)
+        return path
+
+    @staticmethod
+    def cores():
+        return len(os.sched_getaffinity(0))
+
+    def _urgent_waiting(self, folder):
+        with open(os.path.join(folder, "urgent"), "a+") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            return False
+
+    def _try_slot(self, folder):
+        count = self.cores()
+        if self.urgent:
+            count += max(1, count // 4)
+        for index in range(count):
+            handle = open(os.path.join(folder, f"core{index}"), "a+")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    def __enter__(self):
+        folder = self.folder()
+        started = time.time()
+        waiting = open(os.path.join(folder, "urgent"), "a+") if self.urgent else None
+        try:
+            if waiting:
+                fcntl.flock(waiting, fcntl.LOCK_SH)
+            while self.handle is None:
+                if self.urgent or not self._urgent_waiting(folder):
+                    self.handle = self._try_slot(folder)
+                if self.handle is None:
+                    time.sleep(SLOT_POLL_S)
+        finally:
+            if waiting:
+                waiting.close()
+        self.waited_s = time.time() - started
+        return self
+
+    def __exit__(self, *exc):
+        self.handle.close()
+        return False
+
+
+def run_ngspice(deck, log, timeout_s):
+    """Run one deck in batch mode in its folder on a core of its own; fail on any error it prints.
+
+    Prints the deck's wall time, its CPU time and any wait for a core. timeout_s counts from the start
+    of the simulation, not from the wait.
+    """
     folder = os.path.dirname(os.path.abspath(deck))
-    started = time.time()
-    command = ["ngspice", "-b", os.path.basename(deck)]
-    if niceness:
-        command = ["nice", "-n", str(niceness)] + command
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{deck}: no result after {timeout_s} s") from exc
-    output = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    name = os.path.basename(deck)
+    with CoreSlot(URGENT) as slot, open(log, "w") as handle:
+        started = time.time()
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - started > timeout_s:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise SimulationError(f"{deck}: no result after {timeout_s} s")
+            time.sleep(0.1)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log) as handle:
+        output = handle.read()
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {process.returncode}, see {log}")
     found = ERROR_PATTERN.search(output)
     if found:
         raise SimulationError(f"{deck}: {found.group(0).strip()} (see {log})")
-    print(f"  {os.path.basename(deck)}: {time.time() - started:.0f} s", flush=True)
+    wait = f", waited {slot.waited_s:.0f} s for a core" if slot.waited_s >= 1 else ""
+    print(f"  {name}: {time.time() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s CPU{wait}", flush=True)
     return output
 
 

@@ -7,8 +7,6 @@ import numpy as np
 import pllmeasure
 import spicerun
 
-# Sweeps that run beside a closed loop set this, so that the loop keeps its core.
-NICENESS = 0
 RUN_NS = 36.0
 MEASURE_FROM_NS = 16.0
 
@@ -90,7 +88,7 @@ def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, 
     spicerun.write_deck(deck, f"VCO tuning {prefix}", env, circuit(env["vdd"], ratio, start, divider),
                         control(points, env["vdd"], prefix, run_ns=run_ns, uic=uic),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-    spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s, NICENESS)
+    spicerun.run_ngspice(deck, os.path.join(work, f"{prefix}.log"), timeout_s)
     result = []
     for index, point in enumerate(points):
         data = pllmeasure.read_wrdata(os.path.join(work, f"{prefix}_{index}.data"))
@@ -110,7 +108,7 @@ def hold_level(env):
                          "let level = v(vctrl)[length(v(vctrl)) - 1]", "echo hold_level $&level"])
     spicerun.write_deck(deck, "hold level", env, circuit(env["vdd"]), control,
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-    output = spicerun.run_ngspice(deck, os.path.join(work, "hold_level.log"), 600, NICENESS)
+    output = spicerun.run_ngspice(deck, os.path.join(work, "hold_level.log"), 600)
     for line in output.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] == "hold_level":

@@ -49,3 +49,23 @@ The first skew lies within 0.3 ps of the balance and there is no kick. What move
 is the gap between the loop and the offset bench (1.8 ps at slow_cold, 4.8 ps at fast_hot),
 which the note on the fb edge explains in part. The mean control voltage over the last four
 periods equals the tuned voltage to 0.1 mV at both corners.
+
+The closed loop continues from the pre-run
+------------------------------------------
+
+Both closed runs of the lock bench used to simulate the divider's first count twice: once in
+the pre-run that finds the first fb edge, and again from time zero in the run itself, about
+52 ns of the 0.56 us of each. The pre-run now stops on the first fb edge (``stop when``) and
+writes every node of the core in binary; the run starts 1 ns before that edge with every node
+that no source drives set by ``.ic`` to its pre-run value, align low, and the reference placed
+as before against the pre-run's edge. The nodes inside the kit's device models (gate and
+source resistance, noise) follow from the outer ones at the operating point.
+
+Checked at typical on the settling run, outside CI: from 52 ns to 110 ns the continued run and
+a run from time zero give fb - ref of -0.32 and -0.27 ps at the first reference edge,
+-235.20 and -235.14 ps at the second, and vctrl within 4 uV at 60 ns and within 1 uV from
+80 ns on. The lock bench of this revision at typical, outside CI, took 2545 s of CPU time
+against 2981 s before, with settle_us, static_phase_offset_ps and vctrl_ripple_mv unchanged
+to the last printed digit but one (0.2414 us, 14.88 against 14.89 ps, 5.573 against 5.579 mV);
+the movement over the last eight periods read 0.41 ps against 0.30 ps, the per-period skews
+differing by up to 0.15 ps in the middle of the run.
