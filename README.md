@@ -23,24 +23,24 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit 60d73f4, this landing), which passed and ended in SIGNOFF PASS for all three configurations. The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The model rows run the real-number model on parameters that the same bench takes from block runs at its corner. The stretch row jitter is missed and gates nothing. Items that are open outside the rows (the CI time, the jitter stretch and the crossings) are listed in `signoff/pending` with their reasons. The planted faults `fault_filter_value` and `fault_search_decision` of the core's configuration, and `fault_pump_sizing` and `fault_pump_layout` of the pump's, are all caught.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit b00e798, this landing), which passed and ended in SIGNOFF PASS for all three configurations. The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The model rows run the real-number model on parameters that the same bench takes from block runs at its corner. The stretch row jitter is missed and gates nothing. Items that are open outside the rows (the CI time, the jitter stretch and the crossings) are listed in `signoff/pending` with their reasons. The planted faults `fault_filter_value` and `fault_search_decision` of the core's configuration, and `fault_pump_sizing` and `fault_pump_layout` of the pump's, are all caught.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Status |
 |---|---|---|---|---|---|---|
-| loop_typical, loop_corners: frequency error 0.65 us after the release, N = 48 | at most 0.1 % | 0.0411 % | 0.0191 % | 0.0853 % | extracted PFD and pump | met |
+| loop_typical, loop_corners: frequency error 0.65 us after the release, N = 48 | at most 0.1 % | 0.0422 % | 0.0373 % | 0.0856 % | extracted PFD and pump | met |
 | acquisition: N = 48 from 0.6 V on the searched code | at most 1.5 us | 0.222 us | 0.904 us | 0.305 us | model | met |
 | lock: settling from 10 mV above lock | at most 0.6 us | 0.241 us | 0.366 us | 0.220 us | extracted PFD and pump | met |
-| static_phase_offset: mean fb - ref over the last four periods of the locked run | at most 40 ps | 14.89 ps | 17.79 ps | 8.11 ps | extracted PFD and pump | met |
-| offset_settled (own row): movement of the skew over the locked run's last eight periods | at most 1 ps | 0.30 ps | 0.64 ps | 0.51 ps | extracted PFD and pump | met |
-| offset_agreement (own row): locked run against the offset bench's balance | at most 5 ps | 0.08 ps | 1.77 ps | 4.79 ps | extracted PFD and pump | met |
+| static_phase_offset: mean fb - ref over the last four periods of the locked run | at most 40 ps | 14.88 ps | 17.78 ps | 8.09 ps | extracted PFD and pump | met |
+| offset_settled (own row): movement of the skew over the locked run's last eight periods | at most 1 ps | 0.41 ps | 0.63 ps | 0.44 ps | extracted PFD and pump | met |
+| offset_agreement (own row): locked run against the offset bench's balance | at most 5 ps | 0.09 ps | 1.75 ps | 4.81 ps | extracted PFD and pump | met |
 | settled_phase_error (own figure, no limit): mean skew over the four periods after the lock row's window | none | 373 ps | 628 ps | 250 ps | extracted PFD and pump | printed |
-| vctrl_ripple (own row) | at most 10 mV | 5.58 mV | 7.49 mV | 5.74 mV | extracted PFD and pump | met |
+| vctrl_ripple (own row) | at most 10 mV | 5.57 mV | 7.48 mV | 5.74 mV | extracted PFD and pump | met |
 | coverage: margin of the locked vctrl inside 0.4 to 0.8 V | at least 0 mV | 156.3 mV | 109.3 mV | 157.3 mV | schematic | met |
 | pump_mismatch: worst of 20 samples | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | met |
 | phase_margin: least over every ratio of both ranges | at least 50 deg | 76.35 deg | 75.59 deg | 72.43 deg | model | met |
 | filter_margin (own row): least over every ratio, Kvco/f 0.30 and 0.60 /V | at least 50 deg | 75.6 deg | 75.3 deg | 72.3 deg | model | met |
 | power in lock at 960 MHz | at most 1.6 mW | 0.908 mW |  |  | extracted PFD and pump | met |
-| model_agreement: model settling against the lock row's | at most 20 % | 2.92 % | 19.54 % | 3.02 % | model against extracted PFD and pump | met, with 0.5 % to spare at slow_cold |
+| model_agreement: model settling against the lock row's | at most 20 % | 2.92 % | 19.53 % | 3.01 % | model against extracted PFD and pump | met, with 0.5 % to spare at slow_cold |
 | jitter (stretch), .noise estimate | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic, estimate | not met, gates nothing |
 | logic_search: band_select around the model, every ratio of both ranges | 0 failures | 0 | 0 | 0 | RTL and model | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 |  |  | RTL | met |
@@ -59,11 +59,11 @@ The specification's static phase offset is a static figure. A start within 10 mV
 
 ![Lock at typical](doc/lock_typical.png)
 
-The lock bench at typical in the clean-clone run of 60d73f4 (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the tuned control voltage.
+The lock bench at typical in the clean-clone run of b00e798 (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the tuned control voltage.
 
 ![Acquisition at slow_cold](doc/acquire_slow_cold.png)
 
-The acquire bench at slow_cold in the same run: the loop settles within 0.1 % 0.52 us after the release.
+The acquire bench at slow_cold in the same run: the loop settles within 0.1 % 0.48 us after the release.
 
 ## Sign-off
 
@@ -147,25 +147,34 @@ The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a stat
 
 ## Run time
 
-Measured in the clean-clone run of 60d73f4 on 8 cores with nothing else running: 52 min 51 s of wall time and 400.7 CPU minutes (user and system time of the whole `.ci/run`). That misses both the 40 minutes and the 200 CPU minutes, which CI must keep so that it fits a machine with two cores, and `ci_time` stands in `signoff/pending` as attempt 1 of 3. The run of 2971eb6 before this revision took 61 min 41 s and 466 CPU minutes.
+Measured in the clean-clone run of b00e798 on 8 cores with nothing else running: 48 min 16 s of wall time and 361.0 CPU minutes (user and system time of the whole `.ci/run`). That still misses both the 40 minutes and the 200 CPU minutes, which CI must keep so that it fits a machine with two cores, and `ci_time` stands in `signoff/pending` as attempt 2 of 3. Attempt 1, the run of 60d73f4, took 52 min 51 s and 400.7 CPU minutes; the run of 2971eb6 before it 61 min 41 s and 466.
 
-| Bench, CPU seconds from its own `cpu_s` figure | typical | slow_cold | fast_hot | Sum |
-|---|---|---|---|---|
-| lock (two closed loops of 0.52 to 0.59 us, their pre-runs, the offset deck, tuning and model) | 3179 | 2999 | 3428 | 160 min |
-| acquire (one closed loop of 0.71 us) | 1745 | 1563 | 1941 | 87 min |
-| calibration (32 + 38 VCO runs, 8 divider runs, the model) | 1731 | 1767 | 1913 | 90 min |
-| drift (tt and 1.2 V only) | 1477 |  |  | 25 min |
-| margin | 3 | 3 | 3 | under 1 min |
-| the rest (pump samples, jitter, vcostart, flow, logic, the PFD's and the pump's configurations with their DRC, LVS and faults, tests) |  |  |  | about 38 min |
+| Bench, CPU seconds from its own `cpu_s` figure | typical | slow_cold | fast_hot | Sum | Run of 60d73f4 |
+|---|---|---|---|---|---|
+| lock (two closed loops of 0.51 us from their pre-runs, the offset deck, the pump state, tuning and model) | 2780 | 2675 | 2963 | 140 min | 160 min |
+| acquire (one closed loop of 0.66 us) | 1571 | 1379 | 1770 | 79 min | 87 min |
+| calibration (32 + 38 VCO runs, 8 divider runs, the model) | 1614 | 1554 | 1709 | 81 min | 90 min |
+| drift (tt and 1.2 V only) | 1299 |  |  | 22 min | 25 min |
+| margin | 3 | 3 | 3 | under 1 min | under 1 min |
+| the rest (pump samples, jitter, vcostart, flow, logic, the PFD's and the pump's configurations with their DRC, LVS and faults, tests) |  |  |  | about 39 min | about 38 min |
 
-The closed loops set both figures. Alone on one core the core runs at about 1.2 s of CPU per simulated ns, but with every core busy it took 2 to 2.5 s in this run, with a load of about 25 on the 8 cores. A 40 ns piece of the core run two and five at a time cost the same CPU time, so the extra cost comes with the full load of the run. The niced sweeps of calibration and drift waited for the closed loops and set the wall time. What this revision cut is simulated time: per corner 1.3 us of closed loop against 3.3 us before (the locked run from its equilibrium, the settling run from the model's settling, acquisition 0.65 us after an earlier release), and shorter VCO table runs and divider runs. The next levers are fewer closed loops at once, so that each runs near its lone cost, and the divider runs of calibration (about 14 minutes of CPU per corner).
+What this attempt changed:
+
+- Every simulation of the core's command benches takes a core from one pool as large as the machine (`tools/spicerun.py`), and the closed-loop benches go first. They may take a quarter as many slots again, so that none of the nine closed loops waits for a core; the sweeps never take more than the cores. The niced sweeps of attempt 1 are gone.
+- Each closed run of the lock bench continues from its pre-run, which stops on the first fb edge, so the divider's first count (52 ns) is simulated once instead of twice (`doc/notes/lock-bench-equilibrium-start.rst`). The offset deck runs beside the tuning.
+- The acquire bench releases the loop on the first reference edge, 10 ns after the start instead of 60 ns.
+- Every simulation prints its own CPU time and any wait for a core in its bench's log.
+
+Where the time goes. The lock bench alone at typical, with nothing else running, took 2545 s of CPU time on this revision (2981 s on 60d73f4), against 2780 s in the CI run: running the whole CI at once costs about 9 % more, not twice as much as attempt 1 assumed. A closed loop of the core costs 1.8 to 2.1 s of CPU per simulated ns alone (the settling run at typical: 513 ns in 969 s), not the 1.2 s that attempt 1 quoted. In the CI run the closed loops (pre-runs, lock, locked and acquire runs) took 188 of the 361 CPU minutes, 3720, 3446 and 4099 s at typical, slow_cold and fast_hot. `make cost` runs 20 ns of the lock bench's pre-run at typical with blocks taken out, one at a time on an idle machine (on the pre-run deck that the lock bench of b00e798 left at typical, where `make sim` leaves it): the whole core 46.4 s, without the pump 35.4 s, without the PFD and the pump 22.0 s, the VCO and the first divider cell 9.3 s, the VCO alone 7.5 s; the PFD and the pump from their schematics instead of their extracted netlists 41.2 s, and without their wiring capacitance 40.5 s. So the extracted PFD and pump take about half of a closed loop's time, the divider's four slower cells about a quarter, and the VCO with the first cell the rest. Each of the kit's MOS devices brings three inner nodes (gate, source and noise), so the 546 devices of the core solve a matrix of about 1950 nodes at each of some 110 time points per ns. Runs side by side share the processor's cache: the same seven variants run at once gave CPU times up to 15 % away from these.
+
+Why 200 CPU minutes cannot hold with every row running. Per corner the rows need a settling run of 1.25 times the model's settling and one window (0.49 to 0.59 us), a locked run of ten periods (0.51 us) and an acquisition run of 0.65 us after the release: about 1.7 us of closed loop, 3400 to 4100 s of CPU at the measured cost, or some 190 CPU minutes over three corners before any sweep, the offset decks, the drawn blocks' configurations and the logic flow. 200 CPU minutes would need a closed loop at about half its present cost per ns, and the profile shows no block whose removal would give that without changing the circuit: the extracted PFD and pump drawn with one gate per schematic device would save at most the 11 % between their extracted and schematic netlists. The 40 minutes on 8 cores needs about 300 CPU minutes or less, because the run cannot finish before its CPU time divided by the cores. In this run the load stood at 10 to 15 on the 8 cores while the closed loops ran (each deck's wall time was 1.3 to 1.7 times its CPU time), and the sweeps of calibration and drift, which waited for them, ended last, 48 minutes into the run.
 
 ## Budgets that the design still contradicts
 
 - **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.1 uA at typical and 53.6 uA at fast_hot (calibration, extracted pump, clean-clone run of b27df64). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
 - **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8, schematic VCO). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (VCO runs on the schematic, outside CI) (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
-- **Static phase offset aim.** The row's 40 ps is met at every corner, but the loop reads 14.9 ps at typical and 17.8 ps at slow_cold against an aim of 10 ps (clean-clone run of 60d73f4). No size of the UP switch moved slow_cold without overshooting the other corners (`doc/notes/pump-switch-charge-balance.rst`).
-- **PFD reset pulse.** 418 ps at typical, 661 ps at slow_cold and 289 ps at fast_hot on the extracted PFD (clean-clone run of 60d73f4), against 250 to 350 ps. Only the lower bound, which the pump needs, is held. No fixed gate delay fits the window over the corners' 2:1 spread (`doc/notes/pfd-reset-pulse-fast-hot.rst`).
+- **Static phase offset aim.** The row's 40 ps is met at every corner, but the loop reads 14.9 ps at typical and 17.8 ps at slow_cold against an aim of 10 ps (clean-clone run of b00e798). No size of the UP switch moved slow_cold without overshooting the other corners (`doc/notes/pump-switch-charge-balance.rst`).
+- **PFD reset pulse.** 418 ps at typical, 659 ps at slow_cold and 289 ps at fast_hot on the extracted PFD (clean-clone run of b00e798), against 250 to 350 ps. Only the lower bound, which the pump needs, is held. No fixed gate delay fits the window over the corners' 2:1 spread (`doc/notes/pfd-reset-pulse-fast-hot.rst`).
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
 
 The Merpace datasheet gives the pins, the calibration procedure for each range and the results for a chip that instantiates the macro. The VCO's design and its corner tables are in `doc/vco.rst`. The plan revision of this landing is in `doc/plan_revision.rst`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.
