@@ -169,6 +169,8 @@ Where the time goes. The lock bench alone at typical, with nothing else running,
 
 Why 200 CPU minutes cannot hold with every row running. Per corner the rows need a settling run of 1.25 times the model's settling and one window (0.49 to 0.59 us), a locked run of ten periods (0.51 us) and an acquisition run of 0.65 us after the release: about 1.7 us of closed loop, 3400 to 4100 s of CPU at the measured cost, or some 190 CPU minutes over three corners before any sweep, the offset decks, the drawn blocks' configurations and the logic flow. 200 CPU minutes would need a closed loop at about half its present cost per ns, and the profile shows no block whose removal would give that without changing the circuit: the extracted PFD and pump drawn with one gate per schematic device would save at most the 11 % between their extracted and schematic netlists. The 40 minutes on 8 cores needs about 300 CPU minutes or less, because the run cannot finish before its CPU time divided by the cores. In this run the load stood at 10 to 15 on the 8 cores while the closed loops ran (each deck's wall time was 1.3 to 1.7 times its CPU time), and the sweeps of calibration and drift, which waited for them, ended last, 48 minutes into the run.
 
+Levers left for the third attempt, each small against the gap: the acquire run carries the two kit flip-flops and three inverters that release it through its whole 0.66 us, although they settle 25 ns after the release; the acquire deck of this run at typical, cut to its first 40 ns and run alone, took 88.6 s of CPU with them and 78.3 s with align and hold driven by sources instead, so continuing the run without them after the release, as the lock bench's runs continue from their pre-runs, would save about 7 CPU minutes over three corners. The calibration bench's divider runs (seven ratios, some 0.58 us of the VCO and the whole divider, about 750 s of CPU a corner alone) and the offset deck, which cost 300 s in the CI run against 221 s alone, are the other large items.
+
 ## Budgets that the design still contradicts
 
 - **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.1 uA at typical and 53.6 uA at fast_hot (calibration, extracted pump, clean-clone run of b27df64). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
