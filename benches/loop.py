@@ -24,6 +24,8 @@ ACQUIRE_US = 0.65
 PRERUN_NS = 66
 PRERUN_STORE_NS = 40
 RESUME_BEFORE_S = 1e-9
+# the release run ends 30 ns after align falls: hold has fallen 25 ns after align, and ref is low until 50 ns
+RELEASE_RUN_S = 30e-9
 MOVEMENT_PERIODS = 8
 PUMP_PORTS = ("upb", "dn", "out", "ibias", "vdd", "vss")
 PFD_RESET_STATE = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.up_q_b)={vdd} v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.dn_q_b)={vdd}"
@@ -119,6 +121,19 @@ def pump_state(env, vout, skew_s):
             for index, name in enumerate(names)}
 
 
+def node_state(data, index, driven, gone=()):
+    """Every node voltage of a raw file's point index that no source drives and that no removed
+    instance (its nodes and the inner nodes under its name) holds."""
+    state = {}
+    for name, values in data.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name and "(" not in name[2:-1]:
+            node = name[2:-1]
+            if node in driven or node in gone or node.split(".")[0] in gone:
+                continue
+            state[node] = float(values[index])
+    return state
+
+
 def checkpoint(path, before_s, driven):
     """Node voltages at the last stored point before_s ahead of the first divided edge of a pre-run.
 
@@ -136,13 +151,14 @@ def checkpoint(path, before_s, driven):
     if stored.size == 0:
         raise pllmeasure.MeasurementError(f"{path}: nothing stored {before_s * 1e9:.1f} ns before the first divided edge")
     index = stored[-1]
-    state = {}
-    for name, values in data.items():
-        if name.startswith("v(") and name.endswith(")") and "#" not in name and "(" not in name[2:-1]:
-            node = name[2:-1]
-            if node not in driven:
-                state[node] = float(values[index])
-    return first[0], float(time[index]), state
+    return first[0], float(time[index]), node_state(data, index, driven)
+
+
+def ic_lines(state):
+    """.ic lines that set these node voltages, eight a line."""
+    values = sorted(state.items())
+    return [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in values[k:k + 8])
+            for k in range(0, len(values), 8)]
 
 
 def driven_nodes(lines):
@@ -186,10 +202,8 @@ def closed_loop(env, name, code, vstart, run_s, current=False, skew_s=0.0, state
 
     # closed loop from that state, align low and time counted from resume_s
     deck = os.path.join(work, f"{name}.spice")
-    values = sorted(nodes.items())
-    body = core(vdd, code, kick=False) + [
-        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in values[k:k + 8]) for k in range(0, len(values), 8)
-    ] + ["Vhold hold 0 0", "Valign align 0 0", reference(vdd, first_fb - skew_s - resume_s)]
+    body = core(vdd, code, kick=False) + ic_lines(nodes) + [
+        "Vhold hold 0 0", "Valign align 0 0", reference(vdd, first_fb - skew_s - resume_s)]
     stop = first_fb - skew_s - resume_s + run_s
     spicerun.write_deck(deck, name, env, "\n".join(body), transient(stop, SAVED, f"{name}.data", current),
                         includes=includes)
@@ -313,12 +327,11 @@ def acquire(env):
     # kit flip-flops clocked by the buffered reference release align on a rising edge and hold on the next falling one
     # The request comes before the first reference edge, which releases align 10 ns after the ring's kick; the
     # first divided edge, and with it the first event, comes some 50 ns later, when the ring has long started.
+    period = 1 / pllmeasure.REFERENCE_HZ
     first_ref = 10e-9
     release_request = first_ref - 2.5e-9
     release = first_ref
-    body = core(vdd, code) + [
-        reference(vdd, first_ref),
-        f".ic v(xpll.xlf.nz)={level:.4f} v(vctrl)={level:.4f}",
+    logic = [
         "Xrefbuf1 refb1 ref vdd 0 sg13g2_inv_1",
         "Xrefbuf2 refb2 refb1 vdd 0 sg13g2_inv_1",
         "Xrefinv refn refb2 vdd 0 sg13g2_inv_1",
@@ -327,18 +340,47 @@ def acquire(env):
         "Xalign released align refb2 request rst_n vdd 0 sg13g2_dfrbp_1",
         "Xhold held hold refn released rst_n vdd 0 sg13g2_dfrbp_1",
     ]
-    deck = os.path.join(work, "acquire.spice")
-    spicerun.write_deck(deck, "acquire", env, "\n".join(body),
-                        transient(release + ACQUIRE_US * 1e-6, SAVED + " align hold", "acquire.data"),
-                        includes=("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice",
-                                  spicerun.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")))
-    spicerun.run_ngspice(deck, os.path.join(work, "acquire.log"), 3 * 3600)
-    data = pllmeasure.read_wrdata(os.path.join(work, "acquire.data"))
-    end = data["time"][-1]
-    align_fall = pllmeasure.edges(data["time"], data["v(align)"], vdd / 2, rising=False)
-    hold_fall = pllmeasure.edges(data["time"], data["v(hold)"], vdd / 2, rising=False)
+    body = core(vdd, code) + [reference(vdd, first_ref), f".ic v(xpll.xlf.nz)={level:.4f} v(vctrl)={level:.4f}"]
+    includes = ("spice/divider.spice", "spice/pll.spice", "benches/ibias_feed.spice")
+
+    # the release with the flip-flops, every node stored, up to the reference's low phase after hold falls
+    deck = os.path.join(work, "acquire_release.spice")
+    raw = "acquire_release.raw"
+    spicerun.write_deck(deck, "acquire, the release", env, "\n".join(body + logic),
+                        "\n".join([f"tran 10p {release + RELEASE_RUN_S:.6e} 0 10p", "set filetype=binary",
+                                   f"write {raw}"]),
+                        includes=includes + (spicerun.kit_path("libs.ref", "sg13g2_stdcell", "spice",
+                                                               "sg13g2_stdcell.spice"),))
+    spicerun.run_ngspice(deck, os.path.join(work, "acquire_release.log"), 1800)
+    first = pllmeasure.read_raw(os.path.join(work, raw))
+    os.remove(os.path.join(work, raw))
+    align_fall = pllmeasure.edges(first["time"], first["v(align)"], vdd / 2, rising=False)
+    hold_fall = pllmeasure.edges(first["time"], first["v(hold)"], vdd / 2, rising=False)
     if align_fall.size != 1 or hold_fall.size != 1:
         raise pllmeasure.MeasurementError(f"release gave {align_fall.size} align and {hold_fall.size} hold edges")
+    if pllmeasure.edges(first["time"], first["v(fb)"], vdd / 2).size:
+        raise pllmeasure.MeasurementError("a divided edge came before the release run ended")
+
+    # the loop from there, align and hold held low by sources in place of the flip-flops
+    index = len(first["time"]) - 1
+    resume = float(first["time"][index])
+    gone = {"refb1", "refb2", "refn", "rst_n", "request", "released", "held",
+            "xrefbuf1", "xrefbuf2", "xrefinv", "xalign", "xhold"}
+    state = node_state(first, index, driven_nodes(body) | {"align", "hold"}, gone)
+    next_ref = first_ref + np.ceil((resume - first_ref) / period) * period
+    deck = os.path.join(work, "acquire.spice")
+    loop = core(vdd, code, kick=False) + ic_lines(state) + [
+        "Valign align 0 0", "Vhold hold 0 0", reference(vdd, next_ref - resume)]
+    print(f"  acquire: align falls at {align_fall[0] * 1e9:.2f} ns and hold at {hold_fall[0] * 1e9:.2f} ns; "
+          f"the loop continues from {resume * 1e9:.2f} ns with {len(state)} node voltages", flush=True)
+    spicerun.write_deck(deck, "acquire", env, "\n".join(loop),
+                        transient(release + ACQUIRE_US * 1e-6 - resume, SAVED, "acquire.data"), includes=includes)
+    spicerun.run_ngspice(deck, os.path.join(work, "acquire.log"), 3 * 3600)
+    rest = pllmeasure.read_wrdata(os.path.join(work, "acquire.data"))
+    later = rest["time"] > 0
+    data = {name: np.concatenate([first[name][first["time"] <= resume], rest[name][later] + (resume if name == "time" else 0)])
+            for name in ("time", "v(ref)", "v(fb)", "v(vctrl)")}
+    end = data["time"][-1]
     fb_edges = pllmeasure.edges(data["time"], data["v(fb)"], vdd / 2)
     error = pllmeasure.frequency_error_pct(fb_edges, RATIO_N, end)
     settle = pllmeasure.settle_time(fb_edges, RATIO_N, end, start_time=align_fall[0])

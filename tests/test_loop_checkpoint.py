@@ -73,3 +73,13 @@ def test_checkpoint_fails_without_an_edge_or_stored_points(stopped_run):
         loop.checkpoint(str(stopped_run / "case.raw"), 20e-9, {"0"})
     with pytest.raises(pllmeasure.MeasurementError):
         pllmeasure.read_raw(str(stopped_run / "case.data"))
+
+
+def test_node_state_leaves_out_removed_instances_and_driven_nodes():
+    data = {"time": np.array([0.0, 1e-9]), "v(vdd)": np.array([1.2, 1.2]), "v(align)": np.array([1.2, 0.0]),
+            "v(xpll.vctrl)": np.array([0.5, 0.6]), "v(released)": np.array([0.0, 1.2]),
+            "v(xalign.net1)": np.array([0.1, 0.2]), "v(n.xpll.xm1.nsg13_lv_nmos#gp)": np.array([0.3, 0.4]),
+            "i(vdd)": np.array([1e-3, 1e-3])}
+    state = loop.node_state(data, 1, {"0", "vdd", "align"}, {"released", "xalign"})
+    assert state == {"xpll.vctrl": 0.6}
+    assert loop.ic_lines(state) == [".ic v(xpll.vctrl)=0.6"]
