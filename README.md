@@ -23,11 +23,11 @@ Merpace is a clock-multiplying PLL hard macro for a 1.2 V microcontroller on IHP
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit b00e798, this landing), which passed and ended in SIGNOFF PASS for all three configurations. The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The model rows run the real-number model on parameters that the same bench takes from block runs at its corner. The stretch row jitter is missed and gates nothing. Items that are open outside the rows (the CI time, the jitter stretch and the crossings) are listed in `signoff/pending` with their reasons. The planted faults `fault_filter_value` and `fault_search_decision` of the core's configuration, and `fault_pump_sizing` and `fault_pump_layout` of the pump's, are all caught.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-24 (commit 6d77282, this landing), which passed and ended in SIGNOFF PASS for all three configurations. The PFD and the charge pump are simulated from their extracted layouts in every row of the core, and the loop filter, VCO, divider and buffer from their schematics with estimated wire loads; signoff labels such mixed rows "on the schematic". The model rows run the real-number model on parameters that the same bench takes from block runs at its corner. The stretch row jitter is missed and gates nothing. Items that are open outside the rows (the CI time, the jitter stretch and the crossings) are listed in `signoff/pending` with their reasons. The planted faults `fault_filter_value` and `fault_search_decision` of the core's configuration, and `fault_pump_sizing` and `fault_pump_layout` of the pump's, are all caught.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Status |
 |---|---|---|---|---|---|---|
-| loop_typical, loop_corners: frequency error 0.65 us after the release, N = 48 | at most 0.1 % | 0.0422 % | 0.0373 % | 0.0856 % | extracted PFD and pump | met |
+| loop_typical, loop_corners: frequency error 0.65 us after the release, N = 48 | at most 0.1 % | 0.0421 % | 0.0373 % | 0.0855 % | extracted PFD and pump | met |
 | acquisition: N = 48 from 0.6 V on the searched code | at most 1.5 us | 0.222 us | 0.904 us | 0.305 us | model | met |
 | lock: settling from 10 mV above lock | at most 0.6 us | 0.241 us | 0.366 us | 0.220 us | extracted PFD and pump | met |
 | static_phase_offset: mean fb - ref over the last four periods of the locked run | at most 40 ps | 14.88 ps | 17.78 ps | 8.09 ps | extracted PFD and pump | met |
@@ -59,7 +59,7 @@ The specification's static phase offset is a static figure. A start within 10 mV
 
 ![Lock at typical](doc/lock_typical.png)
 
-The lock bench at typical in the clean-clone run of b00e798 (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the tuned control voltage.
+The lock bench at typical in the clean-clone run of 6d77282 (extracted PFD and pump): output frequency over four-period windows above and vctrl below, from 10 mV above the tuned control voltage.
 
 ![Acquisition at slow_cold](doc/acquire_slow_cold.png)
 
@@ -147,36 +147,38 @@ The lock bench at rsil bcs and -40 C (tt, 1.2 V) settles in 0.251 us with a stat
 
 ## Run time
 
-Measured in the clean-clone run of b00e798 on 8 cores with nothing else running: 48 min 16 s of wall time and 361.0 CPU minutes (user and system time of the whole `.ci/run`). That still misses both the 40 minutes and the 200 CPU minutes, which CI must keep so that it fits a machine with two cores, and `ci_time` stands in `signoff/pending` as attempt 2 of 3. Attempt 1, the run of 60d73f4, took 52 min 51 s and 400.7 CPU minutes; the run of 2971eb6 before it 61 min 41 s and 466.
+Measured in the clean-clone run of 6d77282 on 8 cores with nothing else running: 48 min 59 s of wall time and 371.1 CPU minutes (user and system time of the whole `.ci/run`). That misses both the 40 minutes and the 200 CPU minutes, which CI must keep so that it fits a machine with two cores, and `ci_time` stands in `signoff/pending` after three recorded attempts, with the analysis below. The best run is attempt 2, b00e798: 48 min 16 s and 361.0 CPU minutes. Attempt 1, 60d73f4, took 52 min 51 s and 400.7; the run of 2971eb6 before them 61 min 41 s and 466.
 
-| Bench, CPU seconds from its own `cpu_s` figure | typical | slow_cold | fast_hot | Sum | Run of 60d73f4 |
-|---|---|---|---|---|---|
-| lock (two closed loops of 0.51 us from their pre-runs, the offset deck, the pump state, tuning and model) | 2780 | 2675 | 2963 | 140 min | 160 min |
-| acquire (one closed loop of 0.66 us) | 1571 | 1379 | 1770 | 79 min | 87 min |
-| calibration (32 + 38 VCO runs, 8 divider runs, the model) | 1614 | 1554 | 1709 | 81 min | 90 min |
-| drift (tt and 1.2 V only) | 1299 |  |  | 22 min | 25 min |
-| margin | 3 | 3 | 3 | under 1 min | under 1 min |
-| the rest (pump samples, jitter, vcostart, flow, logic, the PFD's and the pump's configurations with their DRC, LVS and faults, tests) |  |  |  | about 39 min | about 38 min |
+| Bench, CPU seconds from its own `cpu_s` figure | typical | slow_cold | fast_hot | Sum | Attempt 2, b00e798 | Attempt 1, 60d73f4 |
+|---|---|---|---|---|---|---|
+| lock (two closed loops of 0.51 us from their pre-runs, the offset deck, the pump state, tuning and model) | 3050 | 2958 | 3302 | 155 min | 140 min | 160 min |
+| acquire (the release with the flip-flops for 40 ns, then the closed loop to 0.66 us) | 1566 | 1352 | 1703 | 77 min | 79 min | 87 min |
+| calibration (32 + 38 VCO runs, 8 divider runs, the model) | 1594 | 1432 | 1769 | 80 min | 81 min | 90 min |
+| drift (tt and 1.2 V only) | 1233 |  |  | 21 min | 22 min | 25 min |
+| margin | 2 | 2 | 3 | under 1 min | under 1 min | under 1 min |
+| the rest (pump samples, jitter, vcostart, flow, logic, the PFD's and the pump's configurations with their DRC, LVS and faults, tests) |  |  |  | about 38 min | about 39 min | about 38 min |
 
-What this attempt changed:
+Attempt 3 (6d77282) changed one thing: the acquire bench runs the kit flip-flops that release the loop only for its first 40 ns, and the loop continues from every node's voltage there with align and hold held by sources. Alone at typical that took the bench from 1492 s to 1303 s of CPU with its figures unchanged (0.0421 against 0.0422 % and 0.3766 against 0.3765 us). In the CI run the gain did not show: the same lock decks as in attempt 2 took 1097 to 1206 s of CPU each against 949 to 1054 s there, so the CPU time of one deck varies by some 10 to 15 % from run to run with what else the machine is doing, more than this attempt saved.
+
+What attempt 2 (b00e798) changed:
 
 - Every simulation of the core's command benches takes a core from one pool as large as the machine (`tools/spicerun.py`), and the closed-loop benches go first. They may take a quarter as many slots again, so that none of the nine closed loops waits for a core; the sweeps never take more than the cores. The niced sweeps of attempt 1 are gone.
 - Each closed run of the lock bench continues from its pre-run, which stops on the first fb edge, so the divider's first count (52 ns) is simulated once instead of twice (`doc/notes/lock-bench-equilibrium-start.rst`). The offset deck runs beside the tuning.
 - The acquire bench releases the loop on the first reference edge, 10 ns after the start instead of 60 ns.
 - Every simulation prints its own CPU time and any wait for a core in its bench's log.
 
-Where the time goes. The lock bench alone at typical, with nothing else running, took 2545 s of CPU time on this revision (2981 s on 60d73f4), against 2780 s in the CI run: running the whole CI at once costs about 9 % more, not twice as much as attempt 1 assumed. A closed loop of the core costs 1.8 to 2.1 s of CPU per simulated ns alone (the settling run at typical: 513 ns in 969 s), not the 1.2 s that attempt 1 quoted. In the CI run the closed loops (pre-runs, lock, locked and acquire runs) took 188 of the 361 CPU minutes, 3720, 3446 and 4099 s at typical, slow_cold and fast_hot. `make cost` runs 20 ns of the lock bench's pre-run at typical with blocks taken out, one at a time on an idle machine (on the pre-run deck that the lock bench of b00e798 left at typical, where `make sim` leaves it): the whole core 46.4 s, without the pump 35.4 s, without the PFD and the pump 22.0 s, the VCO and the first divider cell 9.3 s, the VCO alone 7.5 s; the PFD and the pump from their schematics instead of their extracted netlists 41.2 s, and without their wiring capacitance 40.5 s. So the extracted PFD and pump take about half of a closed loop's time, the divider's four slower cells about a quarter, and the VCO with the first cell the rest. Each of the kit's MOS devices brings three inner nodes (gate, source and noise), so the 546 devices of the core solve a matrix of about 1950 nodes at each of some 110 time points per ns. Runs side by side share the processor's cache: the same seven variants run at once gave CPU times up to 15 % away from these.
+Where the time goes. The lock bench alone at typical, with nothing else running, took 2545 s of CPU time on b00e798 (2981 s on 60d73f4), against 2780 s in attempt 2's CI run and 3050 s in attempt 3's: running the whole CI at once costs 9 to 20 % more, not twice as much as attempt 1 assumed. A closed loop of the core costs 1.8 to 2.1 s of CPU per simulated ns alone (the settling run at typical: 513 ns in 969 s), not the 1.2 s that attempt 1 quoted. In attempt 2's CI run the closed loops (pre-runs, lock, locked and acquire runs) took 188 of the 361 CPU minutes, 3720, 3446 and 4099 s at typical, slow_cold and fast_hot; in attempt 3's, 202 of 371 minutes. `make cost` runs 20 ns of the lock bench's pre-run at typical with blocks taken out, one at a time on an idle machine (on the pre-run deck that the lock bench of b00e798 left at typical, where `make sim` leaves it): the whole core 46.4 s, without the pump 35.4 s, without the PFD and the pump 22.0 s, the VCO and the first divider cell 9.3 s, the VCO alone 7.5 s; the PFD and the pump from their schematics instead of their extracted netlists 41.2 s, and without their wiring capacitance 40.5 s. So the extracted PFD and pump take about half of a closed loop's time, the divider's four slower cells about a quarter, and the VCO with the first cell the rest. Each of the kit's MOS devices brings three inner nodes (gate, source and noise), so the 546 devices of the core solve a matrix of about 1950 nodes at each of some 110 time points per ns. Runs side by side share the processor's cache: the same seven variants run at once gave CPU times up to 15 % away from these.
 
-Why 200 CPU minutes cannot hold with every row running. Per corner the rows need a settling run of 1.25 times the model's settling and one window (0.49 to 0.59 us), a locked run of ten periods (0.51 us) and an acquisition run of 0.65 us after the release: about 1.7 us of closed loop, 3400 to 4100 s of CPU at the measured cost, or some 190 CPU minutes over three corners before any sweep, the offset decks, the drawn blocks' configurations and the logic flow. 200 CPU minutes would need a closed loop at about half its present cost per ns, and the profile shows no block whose removal would give that without changing the circuit: the extracted PFD and pump drawn with one gate per schematic device would save at most the 11 % between their extracted and schematic netlists. The 40 minutes on 8 cores needs about 300 CPU minutes or less, because the run cannot finish before its CPU time divided by the cores. In this run the load stood at 10 to 15 on the 8 cores while the closed loops ran (each deck's wall time was 1.3 to 1.7 times its CPU time), and the sweeps of calibration and drift, which waited for them, ended last, 48 minutes into the run.
+Why 200 CPU minutes cannot hold with every row running. Per corner the rows need a settling run of 1.25 times the model's settling and one window (0.49 to 0.59 us), a locked run of ten periods (0.51 us) and an acquisition run of 0.65 us after the release: about 1.7 us of closed loop, 3400 to 4100 s of CPU at the measured cost, or some 190 CPU minutes over three corners before any sweep, the offset decks, the drawn blocks' configurations and the logic flow. 200 CPU minutes would need a closed loop at about half its present cost per ns, and the profile shows no block whose removal would give that without changing the circuit: the extracted PFD and pump drawn with one gate per schematic device would save at most the 11 % between their extracted and schematic netlists. The 40 minutes on 8 cores needs about 300 CPU minutes or less, because the run cannot finish before its CPU time divided by the cores. In this run the load stood at 10 to 15 on the 8 cores while the closed loops ran (each deck's wall time was 1.3 to 1.7 times its CPU time), and the sweeps of calibration and drift, which waited for them, ended last, 48 minutes into the run; attempt 3's run took 49 minutes in the same way.
 
-Levers left for the third attempt, each small against the gap: the acquire run carries the two kit flip-flops and three inverters that release it through its whole 0.66 us, although they settle 25 ns after the release; the acquire deck of this run at typical, cut to its first 40 ns and run alone, took 88.6 s of CPU with them and 78.3 s with align and hold driven by sources instead, so continuing the run without them after the release, as the lock bench's runs continue from their pre-runs, would save about 7 CPU minutes over three corners. The calibration bench's divider runs (seven ratios, some 0.58 us of the VCO and the whole divider, about 750 s of CPU a corner alone) and the offset deck, which cost 300 s in the CI run against 221 s alone, are the other large items.
+Levers left, each small against the gap: the calibration bench's divider runs (seven ratios, some 0.58 us of the VCO and the whole divider, about 750 s of CPU a corner alone) and the offset deck, which cost 274 to 306 s in the CI runs against 221 to 240 s alone. Attempt 3 took the release flip-flops out of most of the acquire run, after the acquire deck of attempt 2's run at typical, cut to its first 40 ns and run alone, had taken 88.6 s of CPU with them and 78.3 s with align and hold driven by sources.
 
 ## Budgets that the design still contradicts
 
 - **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.1 uA at typical and 53.6 uA at fast_hot (calibration, extracted pump, clean-clone run of b27df64). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
 - **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8, schematic VCO). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (VCO runs on the schematic, outside CI) (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
-- **Static phase offset aim.** The row's 40 ps is met at every corner, but the loop reads 14.9 ps at typical and 17.8 ps at slow_cold against an aim of 10 ps (clean-clone run of b00e798). No size of the UP switch moved slow_cold without overshooting the other corners (`doc/notes/pump-switch-charge-balance.rst`).
-- **PFD reset pulse.** 418 ps at typical, 659 ps at slow_cold and 289 ps at fast_hot on the extracted PFD (clean-clone run of b00e798), against 250 to 350 ps. Only the lower bound, which the pump needs, is held. No fixed gate delay fits the window over the corners' 2:1 spread (`doc/notes/pfd-reset-pulse-fast-hot.rst`).
+- **Static phase offset aim.** The row's 40 ps is met at every corner, but the loop reads 14.9 ps at typical and 17.8 ps at slow_cold against an aim of 10 ps (clean-clone run of 6d77282). No size of the UP switch moved slow_cold without overshooting the other corners (`doc/notes/pump-switch-charge-balance.rst`).
+- **PFD reset pulse.** 418 ps at typical, 659 ps at slow_cold and 289 ps at fast_hot on the extracted PFD (clean-clone run of 6d77282), against 250 to 350 ps. Only the lower bound, which the pump needs, is held. No fixed gate delay fits the window over the corners' 2:1 spread (`doc/notes/pfd-reset-pulse-fast-hot.rst`).
 - **Pump mismatch.** The row's 8 % is met, the plan's 4 % budget is not at slow_cold.
 
 The Merpace datasheet gives the pins, the calibration procedure for each range and the results for a chip that instantiates the macro. The VCO's design and its corner tables are in `doc/vco.rst`. The plan revision of this landing is in `doc/plan_revision.rst`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`.

@@ -128,23 +128,23 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resisto
 
 | Row | Specification's limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| loop_typical: frequency error at N = 48 over the last four reference periods of the acquisition run | at most 0.1 % | 0.0422 % | n/a | n/a | extracted PFD and pump | CI run of b00e798, `acquire` bench |
-| loop_corners: the same at every corner | at most 0.1 % | 0.0422 % | 0.0373 % | 0.0856 % | extracted PFD and pump | CI run of b00e798, `acquire` bench |
-| acquisition: N = 48 from 0.6 V on the searched code, to 0.1 % | at most 1.5 us | 0.222 us | 0.904 us | 0.305 us | model | CI run of b00e798, `calibration` bench |
-| lock: N = 48 from 10 mV above the locked control voltage, to 0.1 % | at most 0.6 us | 0.241 us | 0.366 us | 0.220 us | extracted PFD and pump | CI run of b00e798, `lock` bench |
-| static_phase_offset: mean over four reference periods in lock | at most 40 ps | 14.88 ps | 17.78 ps | 8.09 ps | extracted PFD and pump | CI run of b00e798, `lock` bench |
-| coverage: least margin of the locked `vctrl` inside 0.4 to 0.8 V, every ratio of both ranges | at least 0 mV | 156.3 mV | 109.3 mV | 157.3 mV | schematic VCO | CI run of b00e798, `calibration` bench |
-| pump_mismatch: worst abs(Iup - Idn) / Icp over 0.4 to 0.8 V, 20 mismatch samples | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | CI run of b00e798, `pump` bench |
-| phase_margin: least over every ratio, at the searched code's Kvco | at least 50 deg | 76.35 deg | 75.59 deg | 72.43 deg | model | CI run of b00e798, `calibration` bench |
-| power: in lock at 960 MHz, bias included | at most 1.6 mW | 0.908 mW | n/a | n/a | extracted PFD and pump | CI run of b00e798, `lock` bench |
-| model_agreement: model settling time against the transistors' | at most 20 % | 2.92 % | 19.53 % | 3.01 % | model against extracted PFD and pump | CI run of b00e798, `lock` bench |
-| jitter (stretch, gates nothing): free-running period jitter at 960 MHz, estimate from .noise | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic VCO | CI run of b00e798, `jitter` bench |
-| logic_search: band-select logic around the model with the corner's parameters, every ratio | 0 failures | 0 | 0 | 0 | RTL and model | CI run of b00e798, `calibration` bench |
-| logic_bench: directed tests of the band-select logic around the model | 0 failures | 0 of 23 | n/a | n/a | RTL | CI run of b00e798, `logic` bench |
-| logic_reset: unknown outputs after reset | 0 | 0 | n/a | n/a | RTL | CI run of b00e798, `logic` bench |
-| logic_setup_slack: worst of the kit's slow and fast Liberty corners, 5 % derate | at least 0 ns | 13.909 ns | n/a | n/a | routed band-select logic | CI run of b00e798, `flow` bench |
-| logic_hold_slack: worst of the same corners | at least 0 ns | 0.0947 ns | n/a | n/a | routed band-select logic | CI run of b00e798, `flow` bench |
-| logic_violations: routing and DRC | 0 | 0 | n/a | n/a | routed band-select logic | CI run of b00e798, `flow` bench |
+| loop_typical: frequency error at N = 48 over the last four reference periods of the acquisition run | at most 0.1 % | 0.0421 % | n/a | n/a | extracted PFD and pump | CI run of 6d77282, `acquire` bench |
+| loop_corners: the same at every corner | at most 0.1 % | 0.0421 % | 0.0373 % | 0.0855 % | extracted PFD and pump | CI run of 6d77282, `acquire` bench |
+| acquisition: N = 48 from 0.6 V on the searched code, to 0.1 % | at most 1.5 us | 0.222 us | 0.904 us | 0.305 us | model | CI run of 6d77282, `calibration` bench |
+| lock: N = 48 from 10 mV above the locked control voltage, to 0.1 % | at most 0.6 us | 0.241 us | 0.366 us | 0.220 us | extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| static_phase_offset: mean over four reference periods in lock | at most 40 ps | 14.88 ps | 17.78 ps | 8.09 ps | extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| coverage: least margin of the locked `vctrl` inside 0.4 to 0.8 V, every ratio of both ranges | at least 0 mV | 156.3 mV | 109.3 mV | 157.3 mV | schematic VCO | CI run of 6d77282, `calibration` bench |
+| pump_mismatch: worst abs(Iup - Idn) / Icp over 0.4 to 0.8 V, 20 mismatch samples | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | CI run of 6d77282, `pump` bench |
+| phase_margin: least over every ratio, at the searched code's Kvco | at least 50 deg | 76.35 deg | 75.59 deg | 72.43 deg | model | CI run of 6d77282, `calibration` bench |
+| power: in lock at 960 MHz, bias included | at most 1.6 mW | 0.908 mW | n/a | n/a | extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| model_agreement: model settling time against the transistors' | at most 20 % | 2.92 % | 19.53 % | 3.01 % | model against extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| jitter (stretch, gates nothing): free-running period jitter at 960 MHz, estimate from .noise | at most 0.5 ps | 2.22 ps | 2.37 ps | 1.98 ps | schematic VCO | CI run of 6d77282, `jitter` bench |
+| logic_search: band-select logic around the model with the corner's parameters, every ratio | 0 failures | 0 | 0 | 0 | RTL and model | CI run of 6d77282, `calibration` bench |
+| logic_bench: directed tests of the band-select logic around the model | 0 failures | 0 of 23 | n/a | n/a | RTL | CI run of 6d77282, `logic` bench |
+| logic_reset: unknown outputs after reset | 0 | 0 | n/a | n/a | RTL | CI run of 6d77282, `logic` bench |
+| logic_setup_slack: worst of the kit's slow and fast Liberty corners, 5 % derate | at least 0 ns | 13.909 ns | n/a | n/a | routed band-select logic | CI run of 6d77282, `flow` bench |
+| logic_hold_slack: worst of the same corners | at least 0 ns | 0.0947 ns | n/a | n/a | routed band-select logic | CI run of 6d77282, `flow` bench |
+| logic_violations: routing and DRC | 0 | 0 | n/a | n/a | routed band-select logic | CI run of 6d77282, `flow` bench |
 
 Every row is met at every corner. The stretch row jitter is missed at every corner, and it gates nothing.
 
@@ -154,23 +154,23 @@ These limits are the project's, not the specification's.
 
 | Row | Limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| filter_margin: least phase margin over every ratio and Kvco/f of 0.30 and 0.60 /V | at least 50 deg | 75.6 deg | 75.3 deg | 72.3 deg | model with the corner's filter and pump | CI run of b00e798, `margin` bench |
-| vctrl_ripple: peak to peak over the last four reference periods in lock | at most 10 mV | 5.57 mV | 7.48 mV | 5.74 mV | extracted PFD and pump | CI run of b00e798, `lock` bench |
-| offset_settled: movement of fb - ref over the locked run's last eight periods | at most 1 ps | 0.41 ps | 0.63 ps | 0.44 ps | extracted PFD and pump | CI run of b00e798, `lock` bench |
-| offset_agreement: locked run against the offset bench's balance at the same corner | at most 5 ps | 0.09 ps | 1.75 ps | 4.81 ps | extracted PFD and pump | CI run of b00e798, `lock` bench |
-| division_ratio: ratios 32, 33, 34, 36, 40, 47 and 63 at the VCO's top speed | 0 errors | 0 | 0 | 0 | schematic | CI run of b00e798, `calibration` bench |
-| band_search_release: the search releases every ratio of both ranges | 0 failures | 0 | 0 | 0 | schematic VCO and RTL | CI run of b00e798, `calibration` bench |
-| latched_start: the ring starts from the common-mode latch | 0 failures | 0 | 0 | 0 | schematic | CI run of b00e798, `calibration` bench |
-| drift_coverage: code searched at one temperature extreme, locked at the other | at least 0 mV | 57.8 mV | n/a | n/a | schematic | CI run of b00e798, `drift` bench |
-| reference_startup: VCO threshold reference after a 100 ns supply ramp | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic VCO | CI run of b00e798, `vcostart` bench |
+| filter_margin: least phase margin over every ratio and Kvco/f of 0.30 and 0.60 /V | at least 50 deg | 75.6 deg | 75.3 deg | 72.3 deg | model with the corner's filter and pump | CI run of 6d77282, `margin` bench |
+| vctrl_ripple: peak to peak over the last four reference periods in lock | at most 10 mV | 5.57 mV | 7.48 mV | 5.74 mV | extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| offset_settled: movement of fb - ref over the locked run's last eight periods | at most 1 ps | 0.41 ps | 0.63 ps | 0.44 ps | extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| offset_agreement: locked run against the offset bench's balance at the same corner | at most 5 ps | 0.09 ps | 1.75 ps | 4.81 ps | extracted PFD and pump | CI run of 6d77282, `lock` bench |
+| division_ratio: ratios 32, 33, 34, 36, 40, 47 and 63 at the VCO's top speed | 0 errors | 0 | 0 | 0 | schematic | CI run of 6d77282, `calibration` bench |
+| band_search_release: the search releases every ratio of both ranges | 0 failures | 0 | 0 | 0 | schematic VCO and RTL | CI run of 6d77282, `calibration` bench |
+| latched_start: the ring starts from the common-mode latch | 0 failures | 0 | 0 | 0 | schematic | CI run of 6d77282, `calibration` bench |
+| drift_coverage: code searched at one temperature extreme, locked at the other | at least 0 mV | 57.8 mV | n/a | n/a | schematic | CI run of 6d77282, `drift` bench |
+| reference_startup: VCO threshold reference after a 100 ns supply ramp | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic VCO | CI run of 6d77282, `vcostart` bench |
 
 ### Drawn blocks
 
 | Row | Specification's limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| static_phase_offset (PFD configuration): skew at the PFD pins at which the UP and DN charges balance | at most 40 ps | 14.98 ps | 16.02 ps | 12.90 ps | extracted PFD and pump | CI run of b00e798, `offset` bench of the PFD configuration |
-| drive_skew (PFD configuration, own row): dn rise less upb fall at the pump's pins, less the buffered clocks' skew | -5 to 5 ps | -1.4 ps | -3.1 ps | 0.9 ps | extracted PFD and pump | CI run of b00e798, `offset` bench of the PFD configuration |
-| pump_mismatch (charge pump configuration): worst of 20 mismatch samples, every corner | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | CI run of b00e798, `pump` bench of the charge pump configuration |
+| static_phase_offset (PFD configuration): skew at the PFD pins at which the UP and DN charges balance | at most 40 ps | 14.98 ps | 16.02 ps | 12.90 ps | extracted PFD and pump | CI run of 6d77282, `offset` bench of the PFD configuration |
+| drive_skew (PFD configuration, own row): dn rise less upb fall at the pump's pins, less the buffered clocks' skew | -5 to 5 ps | -1.4 ps | -3.1 ps | 0.9 ps | extracted PFD and pump | CI run of 6d77282, `offset` bench of the PFD configuration |
+| pump_mismatch (charge pump configuration): worst of 20 mismatch samples, every corner | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | CI run of 6d77282, `pump` bench of the charge pump configuration |
 
 Both drawn blocks' configurations judge their rows at every corner.
 
@@ -180,12 +180,12 @@ The PNG files below are generated by `tools/datasheet_plots.py` (`make datasheet
 
 ![VCO frequency against code](datasheet_vco.png)
 
-VCO frequency at the hold level against the band code, both ranges at the three corners, with the target span of each range shaded. From the `calibration` bench of the CI run of b00e798, schematic VCO loaded by the first divider cell and the output buffer.
+VCO frequency at the hold level against the band code, both ranges at the three corners, with the target span of each range shaded. From the `calibration` bench of the CI run of 6d77282, schematic VCO loaded by the first divider cell and the output buffer.
 
 ![Lock transient at typical](datasheet_lock.png)
 
-Lock at N = 48 and typical from 10 mV above the locked control voltage, with the frequency error of each divided period above and `vctrl` below. From the `lock` bench of the CI run of b00e798, extracted PFD and pump. The dips of `vctrl` are the DN pulses that drain the standing phase error of the start, which decays with R·C1; in lock the ripple is 5.6 mV (vctrl_ripple above).
+Lock at N = 48 and typical from 10 mV above the locked control voltage, with the frequency error of each divided period above and `vctrl` below. From the `lock` bench of the CI run of 6d77282, extracted PFD and pump. The dips of `vctrl` are the DN pulses that drain the standing phase error of the start, which decays with R·C1; in lock the ripple is 5.6 mV (vctrl_ripple above).
 
 ![Charge pump current against output voltage](datasheet_pump.png)
 
-Charge pump UP and DN current from 0.4 to 0.8 V at the three corners, and their difference over their mean, for mismatch sample 1 at each corner. The pump bench has no nominal run, because every run of it is one mismatch sample. From the `pump` bench of the core's configuration in the CI run of b00e798, extracted pump.
+Charge pump UP and DN current from 0.4 to 0.8 V at the three corners, and their difference over their mean, for mismatch sample 1 at each corner. The pump bench has no nominal run, because every run of it is one mismatch sample. From the `pump` bench of the core's configuration in the CI run of 6d77282, extracted pump.
