@@ -16,8 +16,9 @@ nodes, so the core's 546 devices solve about 1950 nodes some 110 times per ns.
 
 What was done: one machine-wide pool of cores with the closed loops first, the lock bench's runs
 continued from their pre-runs, an earlier release in the acquire bench, and the release
-flip-flops only for the release. These cut the CPU time by about 10 %; a third of that was lost
-again to run-to-run variation of 10 to 15 % in the same decks' CPU time.
+flip-flops only for the release. These cut the CPU time by about 10 % (400.7 to 361.0 minutes);
+attempt 3's run came out 10 minutes above attempt 2's although its acquire bench was cheaper,
+because the same decks' CPU time varied by 10 to 15 % from one run to the next.
 
 Not fixed: 200 CPU minutes needs a closed loop at about half its present cost per ns, which only
 fewer devices in the core could give (the PFD and pump from their schematics would save 11 %).
