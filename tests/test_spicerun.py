@@ -64,6 +64,28 @@ def test_sweeps_take_the_cores_and_loops_a_quarter_more(monkeypatch, tmp_path):
         assert slot.waited_s < 1
 
 
+def test_a_short_request_does_not_wait_behind_loops_or_sweeps(monkeypatch, tmp_path):
+    import threading
+    monkeypatch.setenv("MERPACE_SLOTS", str(tmp_path))
+    monkeypatch.setattr(spicerun.CoreSlot, "cores", staticmethod(lambda: 4))
+    monkeypatch.setattr(spicerun, "SLOT_POLL_S", 0.01)
+    folder = str(tmp_path)
+    # every slot of the sweeps and of the loops held, and a loop waiting for more
+    held = [spicerun.CoreSlot(True).__enter__() for _ in range(5)]
+    assert spicerun.CoreSlot(True)._try_slot(folder) is None
+    waiter = threading.Thread(target=lambda: spicerun.CoreSlot(True).__enter__().__exit__())
+    waiter.start()
+    try:
+        with spicerun.CoreSlot(False, short=True) as slot:
+            assert slot.waited_s < 0.5
+            # one short slot a quarter of the cores
+            assert spicerun.CoreSlot(False, short=True)._try_slot(folder) is None
+    finally:
+        for one in held:
+            one.__exit__()
+        waiter.join()
+
+
 def test_an_urgent_request_goes_first(monkeypatch, tmp_path):
     import threading
     import time

@@ -37,7 +37,7 @@ def pump_currents(env):
     ])
     deck = os.path.join(env["dir"], "pump_icp.spice")
     spicerun.write_deck(deck, "pump current", env, body, control, includes=FEED)
-    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "pump_icp.log"), 600),
+    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "pump_icp.log"), 600, short=True),
                     ("pump_up", "pump_down"))
     return abs(values["pump_up"]), abs(values["pump_down"])
 
@@ -63,7 +63,7 @@ def pfd_pulses(env):
     ])
     deck = os.path.join(env["dir"], "pfd_pulses.spice")
     spicerun.write_deck(deck, "PFD pulses", env, body, control, includes=FEED)
-    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "pfd_pulses.log"), 900),
+    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "pfd_pulses.log"), 900, short=True),
                     ("up_width", "dn_width", "pulse_skew"))
     return 0.5 * (values["up_width"] + values["dn_width"]), values["pulse_skew"]
 
@@ -88,7 +88,7 @@ def filter_values(env):
     deck = os.path.join(env["dir"], "filter_ac.spice")
     spicerun.write_deck(deck, "loop filter admittance", env, body, "\n".join(lines), includes=FEED)
     names = [f"{name}_{part}" for name, _ in points for part in ("re", "im")]
-    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "filter_ac.log"), 600), names)
+    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "filter_ac.log"), 600, short=True), names)
     omega = {name: 2 * np.pi * frequency for name, frequency in points}
     admittance = {name: complex(values[f"{name}_re"], values[f"{name}_im"]) for name, _ in points}
     total = admittance["low"].imag / omega["low"]
@@ -131,6 +131,6 @@ def hold_source(env):
     body = vcochar.circuit(vdd) + "\nItest vctrl 0 dc 0"
     spicerun.write_deck(deck, "hold source", env, body, control,
                         includes=("spice/divider.spice",) + FEED)
-    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "hold_source.log"), 600),
+    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "hold_source.log"), 600, short=True),
                     ("hold_open", "hold_loaded"))
     return values["hold_open"], (values["hold_open"] - values["hold_loaded"]) / 1e-6

@@ -130,11 +130,16 @@ class CoreSlot:
     benches, which set the run's length) holds a shared lock on the file 'urgent' while it waits,
     and no other request takes a slot while one waits. Urgent requests may also take a quarter as
     many slots again: a closed loop that waited for a core would end the whole run late, while one
-    more process on a busy core costs little CPU time. The kernel drops a dead process's locks.
+    more process on a busy core costs little CPU time. A short request (a block characterisation of
+    seconds, such as the pump's current or the filter's admittance) takes one of its own slots, a
+    quarter as many as there are cores, and never waits behind the sweeps or the closed loops: in
+    one CI run the margin bench, whose decks take a few seconds, waited over ten minutes for a core
+    behind the closed loops and timed out. The kernel drops a dead process's locks.
     """
 
-    def __init__(self, urgent):
+    def __init__(self, urgent, short=False):
         self.urgent = urgent
+        self.short = short
         self.handle = None
         self.waited_s = 0.0
 
@@ -159,10 +164,13 @@ class CoreSlot:
 
     def _try_slot(self, folder):
         count = self.cores()
-        if self.urgent:
+        prefix = "core"
+        if self.short:
+            count, prefix = max(1, count // 4), "short"
+        elif self.urgent:
             count += max(1, count // 4)
         for index in range(count):
-            handle = open(os.path.join(folder, f"core{index}"), "a+")
+            handle = open(os.path.join(folder, f"{prefix}{index}"), "a+")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -179,7 +187,7 @@ class CoreSlot:
             if waiting:
                 fcntl.flock(waiting, fcntl.LOCK_SH)
             while self.handle is None:
-                if self.urgent or not self._urgent_waiting(folder):
+                if self.urgent or self.short or not self._urgent_waiting(folder):
                     self.handle = self._try_slot(folder)
                 if self.handle is None:
                     time.sleep(SLOT_POLL_S)
@@ -194,15 +202,16 @@ class CoreSlot:
         return False
 
 
-def run_ngspice(deck, log, timeout_s):
+def run_ngspice(deck, log, timeout_s, short=False):
     """Run one deck in batch mode in its folder on a core of its own; fail on any error it prints.
 
     Prints the deck's wall time, its CPU time and any wait for a core. timeout_s counts from the start
-    of the simulation, not from the wait.
+    of the simulation, not from the wait. short marks a block characterisation of seconds, which takes
+    a slot of its own class (CoreSlot).
     """
     folder = os.path.dirname(os.path.abspath(deck))
     name = os.path.basename(deck)
-    with CoreSlot(URGENT) as slot, open(log, "w") as handle:
+    with CoreSlot(URGENT, short) as slot, open(log, "w") as handle:
         started = time.time()
         process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         while True:
