@@ -22,6 +22,8 @@ ACQUIRE_N = 48
 ACQUIRE_RANGE = 1
 ACQUIRE_FROM_V = 0.6
 ACQUIRE_RUN_NS = 3000
+# long enough to time a start from one code's edge at slow_cold, which takes over 2 us
+EVERY_RATIO_RUN_NS = 5000
 SEARCH_RUN_NS = 60000
 WORKERS = 4
 
@@ -86,9 +88,22 @@ def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
     for (high, n), band in sorted(searched.items()):
         volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
         kvco_hz = n * pllmeasure.REFERENCE_HZ * slope_at(tuning[(high, band)], volts)
-        margins.append((model.phase_margin_deg(params, n, kvco_hz), high, n))
+        loop = model.open_loop(params, n, kvco_hz)
+        margins.append((loop.phase_margin_deg, high, n, loop))
     least = min(margins)
-    print(f"  model: least phase margin {least[0]:.1f} deg at range {least[1]}, ratio {least[2]}", flush=True)
+    print(f"  model: least phase margin of the sampled loop {least[0]:.1f} deg at range {least[1]}, ratio {least[2]}, "
+          f"crossover {least[3].crossover_hz / 1e6:.3f} MHz; half-period estimate {least[3].half_period_margin_deg:.1f} "
+          f"deg, continuous {least[3].continuous_margin_deg:.1f} deg", flush=True)
+
+    # acquisition of every ratio from the hold level on its searched code
+    acquisitions = []
+    for (high, n), band in sorted(searched.items()):
+        settle = model.settle_us(params, n, high, band, hold_v, EVERY_RATIO_RUN_NS)
+        volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
+        acquisitions.append((settle, high, n))
+        print(f"  model: range {high}, ratio {n} on code {band} from {hold_v:.3f} V to {volts:.3f} V settles in "
+              f"{settle:.3f} us", flush=True)
+    slowest = max(acquisitions)
 
     # band_select around the model from power-up, every ratio of both ranges
     failures = 0
@@ -100,7 +115,7 @@ def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
             if not good:
                 print(f"  model search, range {high}, ratio {n}: done {int(found.done)}, error {int(found.error)}, "
                       f"code {found.band}, vctrl {found.vctrl_end:.3f} V", flush=True)
-    return acquisition, least[0], failures
+    return acquisition, least[0], failures, least[3].continuous_margin_deg, slowest
 
 
 def divider_run(env, n, slowest_hz):
@@ -224,6 +239,10 @@ def main():
     else:
         print(f"model_acquisition_us = {model[0]:.4f}")
         print(f"model_phase_margin_deg = {model[1]:.2f}")
+        print(f"model_continuous_margin_deg = {model[3]:.2f}")
+        print(f"model_acquisition_worst_us = {model[4][0]:.4f}")
+        print(f"model_acquisition_worst_range = {model[4][1]}")
+        print(f"model_acquisition_worst_ratio = {model[4][2]}")
         print(f"logic_failures = {model[2]}")
     spicerun.print_cpu_time()
     return 0

@@ -18,6 +18,7 @@ RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_MARGIN = 1.25
+START_OFFSET_V = 0.010
 MODEL_RUN_NS = 1000
 LOCKED_PERIODS = 10
 ACQUIRE_US = 0.65
@@ -235,13 +236,15 @@ def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
         if all(abs(volts - kept) > 0.01 for kept, _ in points):
             points.append((volts, hertz))
     params = {"icp_up": up, "icp_dn": down, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
-              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": vtuned + 0.010,
+              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": vtuned,
               "kvco_over_f": slope, "vco": {(HIGH_RANGE, code): sorted(points)}}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
-    settle = model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + 0.010, MODEL_RUN_NS)
+    settles = {sign: model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + sign * START_OFFSET_V, MODEL_RUN_NS)
+               for sign in (1, -1)}
     print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-          f"C2 {c2 * 1e12:.3f} pF, settles in {settle:.3f} us", flush=True)
-    return settle
+          f"C2 {c2 * 1e12:.3f} pF, settles in {settles[1]:.3f} us from above and {settles[-1]:.3f} us from below",
+          flush=True)
+    return settles
 
 
 def lock(env):
@@ -255,13 +258,15 @@ def lock(env):
         vtuned, ftuned, slope, tuned_points = vcochar.locked_vctrl(env, code, HIGH_RANGE, TARGET_HZ, "tune")
         print(f"  tuned vctrl {vtuned:.4f} V ({ftuned / 1e6:.3f} MHz), Kvco/f {slope:.3f} /V", flush=True)
 
-        # Settling from 10 mV above lock, with ref on the first fb edge, and the locked state beside it.
-        # The settling run lasts 1.25 times the model's settling and one window more. A loop slower
-        # than that misses the model agreement row anyway, and the bench then fails on too short a run.
+        # Settling from 10 mV off lock on the side that the model finds slower, with ref on the first fb
+        # edge, and the locked state beside it. The settling run lasts 1.25 times the model's settling and
+        # one window more. A loop slower than that misses the model agreement row anyway, and the bench
+        # then fails on too short a run.
         def settling_run():
-            model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
-            lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
-            return model_settle, closed_loop(env, "lock", code, vtuned + 0.010, lock_s)
+            settles = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
+            sign = max(settles, key=lambda side: (settles[side], side))
+            lock_s = LOCK_MARGIN * settles[sign] * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
+            return settles, sign, closed_loop(env, "lock", code, vtuned + sign * START_OFFSET_V, lock_s)
 
         # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
         # at the offset bench's balance and the pump's slow nodes as they stand between events.
@@ -274,7 +279,8 @@ def lock(env):
 
         settling = pool.submit(settling_run)
         locked = pool.submit(locked_run)
-        model_settle, (data, ref_edges, fb_edges) = settling.result()
+        settles, sign, (data, ref_edges, fb_edges) = settling.result()
+        model_settle = settles[sign]
         balance, (held, held_ref, held_fb) = locked.result()
 
     # settling, and the phase error left in the four periods after its window
@@ -313,6 +319,9 @@ def lock(env):
     print(f"offset_movement_ps = {movement * 1e12:.2f}")
     print(f"vctrl_ripple_mv = {ripple * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"start_offset_mv = {sign * START_OFFSET_V * 1e3:+.0f}")
+    print(f"model_settle_above_us = {settles[1]:.4f}")
+    print(f"model_settle_below_us = {settles[-1]:.4f}")
     print(f"model_settle_us = {model_settle:.4f}")
     print(f"model_error_pct = {100 * abs(model_settle - settle * 1e6) / (settle * 1e6):.2f}")
 

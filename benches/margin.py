@@ -27,17 +27,21 @@ def main():
               "pulse_skew": 0.0, "hold_v": 0.6, "r_hold": 9.4e3, "v_start": 0.6, "kvco_over_f": 0.45}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
 
-    # every ratio of both ranges at both ends of the span
+    # every ratio of both ranges at both ends of the span, on the sampled loop
     margins = []
     for high, ratios in loopmodel.RANGES.items():
         for n in ratios:
             for slope in KVCO_OVER_F:
-                margin, crossover = model.open_loop(params, n, slope * n * pllmeasure.REFERENCE_HZ)
-                margins.append((margin, crossover, high, n, slope))
-    margin, crossover, high, n, slope = min(margins)
-    print(f"  least at range {high}, ratio {n}, Kvco/f {slope} /V: crossover {crossover / 1e6:.3f} MHz", flush=True)
+                loop = model.open_loop(params, n, slope * n * pllmeasure.REFERENCE_HZ)
+                margins.append((loop.phase_margin_deg, high, n, slope, loop))
+    margin, high, n, slope, loop = min(margins)
+    print(f"  least at range {high}, ratio {n}, Kvco/f {slope} /V: crossover {loop.crossover_hz / 1e6:.3f} MHz, "
+          f"half-period estimate {loop.half_period_margin_deg:.2f} deg, continuous "
+          f"{loop.continuous_margin_deg:.2f} deg at {loop.continuous_crossover_hz / 1e6:.3f} MHz", flush=True)
     print(f"phase_margin_deg = {margin:.2f}")
-    print(f"crossover_mhz = {crossover / 1e6:.4f}")
+    print(f"crossover_mhz = {loop.crossover_hz / 1e6:.4f}")
+    print(f"half_period_margin_deg = {loop.half_period_margin_deg:.2f}")
+    print(f"continuous_margin_deg = {min(entry[4].continuous_margin_deg for entry in margins):.2f}")
     spicerun.print_cpu_time()
     return 0
 

@@ -7,6 +7,7 @@ module model_tb;
     localparam real HALF_PERIOD_NS = 25.0;
     localparam real ALIGN_FALL_NS  = 3.0;
     localparam real RESET_NS       = 200.0;
+    localparam real REFERENCE_PERIOD_S = 2.0 * HALF_PERIOD_NS * 1.0e-9;
 
     logic       ref_clk = 1'b0;
     logic       rst_n;
@@ -36,7 +37,7 @@ module model_tb;
     string  mode, edges_path;
     integer edges_file = 0;
     integer n, high, code;
-    real    run_ns, kvco;
+    real    run_ns, kvco, icp;
 
     // edge record for the loop runs
     always @(posedge ref_clk) if (edges_file != 0) $fwrite(edges_file, "ref %.15e\n", $realtime * 1.0e-9);
@@ -56,10 +57,17 @@ module model_tb;
             fixed_band  = '0;
             fixed_align = 1'b1;
             #1;
-            $display("phase_margin_deg = %.6f", pll_model_pkg::phase_margin_deg(
-                0.5 * (dut.icp_up + dut.icp_dn), kvco, n, dut.r, dut.c1, dut.c2));
-            $display("crossover_hz = %.6e", pll_model_pkg::crossover_hz(
-                0.5 * (dut.icp_up + dut.icp_dn), kvco, n, dut.r, dut.c1, dut.c2));
+            icp = 0.5 * (dut.icp_up + dut.icp_dn);
+            $display("phase_margin_deg = %.6f", pll_model_pkg::sampled_phase_margin_deg(
+                REFERENCE_PERIOD_S, icp, kvco, n, dut.r, dut.c1, dut.c2));
+            $display("crossover_hz = %.6e", pll_model_pkg::sampled_crossover_hz(
+                REFERENCE_PERIOD_S, icp, kvco, n, dut.r, dut.c1, dut.c2));
+            $display("half_period_margin_deg = %.6f", pll_model_pkg::half_period_margin_deg(
+                REFERENCE_PERIOD_S, icp, kvco, n, dut.r, dut.c1, dut.c2));
+            $display("continuous_margin_deg = %.6f", pll_model_pkg::phase_margin_deg(
+                icp, kvco, n, dut.r, dut.c1, dut.c2));
+            $display("continuous_crossover_hz = %.6e", pll_model_pkg::crossover_hz(
+                icp, kvco, n, dut.r, dut.c1, dut.c2));
             $finish;
         end
 

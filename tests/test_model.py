@@ -60,15 +60,61 @@ def hand_margin(icp, kvco, n, r, c1, c2):
 
 
 @pytest.mark.parametrize("gain_scale", [1.0, 0.25])
-def test_phase_margin_matches_hand_value(model, typical, gain_scale):
+def test_continuous_margin_matches_hand_value(model, typical, gain_scale):
     icp = 0.5 * (typical["icp_up"] + typical["icp_dn"])
     kvco = gain_scale * typical["kvco_over_f"] * 960e6
     expected, w = hand_margin(icp, kvco, 48, typical["r"], typical["c1"], typical["c2"])
-    margin, crossover = model.open_loop(typical, 48, kvco)
-    print(f"Kvco {kvco / 1e6:.1f} MHz/V: phase margin {margin:.3f} deg against {expected:.3f}, "
-          f"crossover {crossover / 1e6:.4f} MHz")
-    assert margin == pytest.approx(expected, abs=0.1)
-    assert crossover == pytest.approx(w / (2 * math.pi), rel=1e-4)
+    loop = model.open_loop(typical, 48, kvco)
+    print(f"Kvco {kvco / 1e6:.1f} MHz/V: continuous margin {loop.continuous_margin_deg:.3f} deg against "
+          f"{expected:.3f}, crossover {loop.continuous_crossover_hz / 1e6:.4f} MHz")
+    assert loop.continuous_margin_deg == pytest.approx(expected, abs=0.1)
+    assert loop.continuous_crossover_hz == pytest.approx(w / (2 * math.pi), rel=1e-4)
+
+
+def aliased_margin(icp, kvco, n, r, c1, c2, period, terms=100000):
+    """Sampled loop's margin from the sum of G(s) over every alias, L = sum G(jw + j 2 pi m / T).
+
+    An impulse train sampled at the reference has exactly this spectrum when g(0) = 0, so the sum is
+    an independent route to the same figure as the model's closed form.
+    """
+    series = c1 * c2 / (c1 + c2)
+    aliases = 2 * np.pi * np.arange(-terms, terms + 1) / period
+
+    def gain(w):
+        s = 1j * (w + aliases)
+        return np.sum(icp * kvco * (1 + s * r * c1) / (n * (c1 + c2) * s ** 2 * (1 + s * r * series)))
+
+    low, high = 2 * np.pi * 1e4, 0.999999 * np.pi / period
+    if abs(gain(high)) >= 1:
+        return -180.0, 0.0
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    phase = math.degrees(np.angle(gain(low)))
+    return 180 + (phase - 360 if phase > 0 else phase), low / (2 * math.pi)
+
+
+@pytest.mark.parametrize("gain_scale", [1.0, 2.0, 3.0])
+def test_sampled_margin_matches_aliased_sum(model, typical, gain_scale):
+    icp = 0.5 * (typical["icp_up"] + typical["icp_dn"])
+    kvco = gain_scale * typical["kvco_over_f"] * 960e6
+    values = (icp, kvco, 48, typical["r"], typical["c1"], typical["c2"])
+    period = 1 / pllmeasure.REFERENCE_HZ
+    expected, crossover = aliased_margin(*values, period)
+    loop = model.open_loop(typical, 48, kvco)
+    print(f"Kvco {kvco / 1e6:.1f} MHz/V: sampled margin {loop.phase_margin_deg:.3f} deg against {expected:.3f} "
+          f"from the aliases, half-period estimate {loop.half_period_margin_deg:.3f}, continuous "
+          f"{loop.continuous_margin_deg:.3f}")
+    assert loop.phase_margin_deg == pytest.approx(expected, abs=0.05)
+    assert loop.crossover_hz == pytest.approx(crossover, rel=1e-3)
+
+    # a slip of two in T or in the gain moves the margin far outside the tolerance
+    for slipped in (aliased_margin(*values, 2 * period), aliased_margin(icp, 2 * kvco, *values[2:], period)):
+        assert abs(slipped[0] - expected) > 5
+
+    # the sampling only costs margin, and the half-period estimate stays within 15 degrees
+    assert loop.phase_margin_deg < loop.continuous_margin_deg
+    assert abs(loop.half_period_margin_deg - loop.phase_margin_deg) < 15
 
 
 @pytest.mark.parametrize("up_ua, down_ua, skew_ps, offset_ps", [

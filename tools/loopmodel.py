@@ -23,6 +23,8 @@ RESULT = re.compile(r"^result (\d+) (\d+) (\d+) (\d+) (\d+) (\S+)$", re.M)
 TIMEOUT_S = 120
 
 SearchResult = namedtuple("SearchResult", "done error band vctrl_end")
+OpenLoop = namedtuple("OpenLoop", "phase_margin_deg crossover_hz half_period_margin_deg continuous_margin_deg "
+                                  "continuous_crossover_hz")
 
 
 class ModelError(spicerun.SimulationError):
@@ -147,12 +149,13 @@ class LoopModel:
         return SearchResult(bool(int(fields[2])), bool(int(fields[3])), int(fields[4]), float(fields[5]))
 
     def open_loop(self, params, n, kvco_hz_per_v):
-        """Phase margin (degrees) and crossover (Hz) of the continuous-time loop with the file's Icp and filter."""
+        """Phase margins (degrees) and crossovers (Hz) of the sampled and the continuous-time loop."""
         output = self.run(f"margin_{n}", params, ["+mode=margin", f"+n={n}", f"+kvco={float(kvco_hz_per_v)!r}"])
-        return float(figure(output, "phase_margin_deg")), float(figure(output, "crossover_hz"))
+        return OpenLoop(*(float(figure(output, name)) for name in OpenLoop._fields))
 
     def phase_margin_deg(self, params, n, kvco_hz_per_v):
-        return self.open_loop(params, n, kvco_hz_per_v)[0]
+        """Phase margin of the sampled loop in degrees."""
+        return self.open_loop(params, n, kvco_hz_per_v).phase_margin_deg
 
 
 def lock_tail_us(ref_edges, fb_edges, start, stop):
@@ -198,9 +201,10 @@ def main():
 
     # open-loop figures at the target frequency
     kvco = params["kvco_over_f"] * n * pllmeasure.REFERENCE_HZ
-    margin, crossover = model.open_loop(params, n, kvco)
-    print(f"phase_margin_deg = {margin:.3f}")
-    print(f"crossover_mhz = {crossover / 1e6:.4f}")
+    loop = model.open_loop(params, n, kvco)
+    print(f"phase_margin_deg = {loop.phase_margin_deg:.3f}")
+    print(f"crossover_mhz = {loop.crossover_hz / 1e6:.4f}")
+    print(f"continuous_margin_deg = {loop.continuous_margin_deg:.3f}")
 
     # phase error tail, fitted from 1 to 4 us of a long acquisition
     run = model.loop(params, n, high, result.band, params["v_start"], 5000)
