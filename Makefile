@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/merpace.toml
 BUILD   := build
 
-.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings cost datasheet clean
+.PHONY: all rtl layout check test-measure test-logic signoff sim unit crossings cost datasheet tables clean
 
 all: rtl
 
@@ -69,6 +69,12 @@ cost:
 # datasheet plots from the last sign-off run of the core
 datasheet:
 	$(PYTHON) tools/datasheet_plots.py $(BUILD)/signoff/merpace/spec
+
+# results tables of the README and the datasheet from a sign-off run, named by LABEL
+# (make tables LABEL="clean-clone CI run of 6d77282" BUILD=path/to/build/signoff)
+tables: BUILD = build/signoff
+tables:
+	$(PYTHON) tools/results_tables.py $(BUILD) --label "$(LABEL)"
 
 # drawn cells, from their KLayout scripts
 layout: $(BUILD)/gds/pfd.gds $(BUILD)/gds/chargepump.gds
