@@ -220,9 +220,9 @@ def read_values(path):
     if not lines or lines[0] != VALUES_HEADER:
         raise RunDataError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
     values = {}
-    for number_of_line, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER) or not fields[1]:
-            raise RunDataError(f"{path}: line {number_of_line} is not row,where,value,unit,netlist")
+            raise RunDataError(f"{path}: line {line_number} is not row,where,value,unit,netlist")
         name, where, text, unit = fields[:4]
         number(text, f"{name} at {where}", path)
         values.setdefault(name, []).append((where.split()[0], where, text, unit))
