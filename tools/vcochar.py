@@ -100,15 +100,16 @@ def frequencies(env, points, prefix, ratio=16, timeout_s=3600, start=RING_KICK, 
     return result
 
 
-def hold_level(env):
+def hold_level(env, temp=None, name="hold_level"):
     """Control voltage that the hold circuit sets, with the VCO on its own load and vctrl otherwise open."""
     work = env["dir"]
-    deck = os.path.join(work, "hold_level.spice")
-    control = "\n".join([f"alter vhold dc={env['vdd']}", "alter rctl resistance=1e12", "tran 10p 2n 0 10p",
-                         "let level = v(vctrl)[length(v(vctrl)) - 1]", "echo hold_level $&level"])
-    spicerun.write_deck(deck, "hold level", env, circuit(env["vdd"]), control,
+    deck = os.path.join(work, f"{name}.spice")
+    lines = [] if temp is None else [f"option temp={temp}"]
+    lines += [f"alter vhold dc={env['vdd']}", "alter rctl resistance=1e12", "tran 10p 2n 0 10p",
+              "let level = v(vctrl)[length(v(vctrl)) - 1]", "echo hold_level $&level"]
+    spicerun.write_deck(deck, "hold level", env, circuit(env["vdd"]), "\n".join(lines),
                         includes=("spice/divider.spice", "benches/ibias_feed.spice"))
-    output = spicerun.run_ngspice(deck, os.path.join(work, "hold_level.log"), 600)
+    output = spicerun.run_ngspice(deck, os.path.join(work, f"{name}.log"), 600)
     for line in output.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] == "hold_level":
