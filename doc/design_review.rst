@@ -28,7 +28,7 @@ First review
      - Kvco/f held to 0.45 to 0.55 /V at the lock point. Filter of 28 kOhm, 14 pF and
        0.6 pF for a 1.7 MHz unity-gain frequency. Settling interpolated between window
        stamps.
-     - ``lock.settle_us``, ``lock.model_error_pct`` (pending), calibration's
+     - ``lock.settle_us``, ``lock.model_error_pct``, calibration's
        ``kvco_over_f_min`` and ``kvco_over_f_max``
    * - R2
      - The phase offset taken just after lock reads about -300 ps with a perfect pump,
@@ -74,7 +74,7 @@ First review
      - serious
      - None possible without a reference. The hold level is stated in the datasheet and
        the acquisition row starts literally from 0.6 V.
-     - ``calibration.model_acquisition_us`` (pending), ``calibration.coverage_margin_mv``
+     - ``calibration.model_acquisition_us``, ``calibration.coverage_margin_mv``
    * - R8
      - The CPU estimates did not add up, and lock and acquire repeated the whole
        calibration sweep.
@@ -99,8 +99,8 @@ First review
        margin 48 to 49 degrees.
      - minor
      - The crossings are run once outside CI and then mended or listed.
-     - ``calibration.model_phase_margin_deg`` (pending); the crossing run is not made
-       yet and is listed
+     - ``calibration.model_phase_margin_deg``; the resistor crossings are listed in
+       ``signoff/pending`` (resistor_crossings)
 
 Second review
 -------------
@@ -262,8 +262,8 @@ estimates. The findings changed the revision as listed.
      - serious
      - The final choice compares the two codes around the target over 128 reference
        periods (0.8 %), the step target is 6 % and Kvco/f 0.5 /V.
-     - ``calibration.coverage_margin_mv``; ``calibration.model_acquisition_us``
-       (pending, model)
+     - ``calibration.coverage_margin_mv``; ``calibration.model_acquisition_us`` (model);
+       every ratio in the own row acquisition_every_ratio (see L15)
    * - V3
      - The nearest-of-two choice can leave the code 5 % off, a count of 67 or 68, which
        the confirming window of 60 to 67 rejects every time, so the search ends in error.
@@ -278,8 +278,8 @@ estimates. The findings changed the revision as listed.
      - serious
      - Filter of 30 kOhm, 36 pF and 0.25 pF: 54 degrees at fast_hot with the delay at
        0.45 /V, tail 0.064 % at slow_cold. The crossing is run outside CI.
-     - ``calibration.model_phase_margin_deg`` (pending, model); ``lock.settle_us``; the
-       crossings run
+     - ``calibration.model_phase_margin_deg`` (model, sampled loop since L13);
+       ``lock.settle_us``; the crossings run
    * - V5
      - Correcting C1 in the middle of the offset run cannot be done without losing the
        loop's state, and 0.1 mV of start accuracy is below what the tuning runs resolve.

@@ -203,13 +203,31 @@ also takes ``+model=PATH`` and ``+n=N`` (32 to 63).
        ``result RANGE N DONE ERROR BAND VCTRL_END`` at T.
    * - ``+mode=margin``
      - ``+kvco=HZ_PER_V``
-     - Prints ``phase_margin_deg = X`` and ``crossover_hz = X`` from the package functions,
-       with the mean of ``icp_up`` and ``icp_dn`` and the file's filter.
+     - Prints ``phase_margin_deg`` and ``crossover_hz`` of the sampled loop, with
+       ``half_period_margin_deg``, ``continuous_margin_deg`` and ``continuous_crossover_hz``
+       beside them, from the package functions, with the mean of ``icp_up`` and ``icp_dn`` and
+       the file's filter.
 
-The package ``pll_model_pkg`` holds ``phase_margin_deg(icp, kvco_hz_per_v, n, r, c1, c2)``
-and ``crossover_hz`` with the same arguments. They use the continuous-time loop gain
+The package ``pll_model_pkg`` (``rtl/pll_model_pkg.sv``) holds the loop's small-signal
+figures. The continuous-time loop gain is
 G(s) = (icp/2π) · Z(s) · (2π·Kvco/s) / N with Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·Cs)),
-and find the crossover by bisection.
+and ``phase_margin_deg(icp, kvco_hz_per_v, n, r, c1, c2)`` and ``crossover_hz`` find its
+crossover by bisection.
+
+The pump acts once per reference period, so the margin that the rows judge is that of the
+sampled loop. Each period's charge enters the filter as an impulse and the divided edge samples
+the phase, which gives the impulse-invariant loop gain
+
+L(z) = T · Σ g(kT) z^-k, with g(t) = K · (t + (τz − τp) · (1 − e^(−t/τp))),
+
+where K = icp · Kvco / (N · (C1 + C2)), τz = R·C1, τp = R·Cs and T is the reference period.
+On z = e^(jωT) the sum has a closed form, and ``sampled_phase_margin_deg(t_ref, ...)`` and
+``sampled_crossover_hz`` evaluate it below half the reference frequency. Because g(0) = 0, the
+same L equals Σ G(jω + j·2πm/T) over every alias m, which the model's tests use as an independent
+check. ``half_period_margin_deg`` is the continuous margin less the lag ω·T/2 of a half-period
+delay at the continuous crossover. It is printed as a rough check only; for this loop it reads 8 to
+12 degrees below the sampled figure, because the impulses' aliases also raise the gain near the
+crossover.
 
 ``tools/loopmodel.py`` writes parameter files and runs the bench. ``LoopModel(folder)``
 compiles the model once into ``folder``, and every run leaves its parameter file, log and
@@ -230,9 +248,10 @@ expected line raises ``ModelError``.
    * - ``search(params, n, high, run_ns)``
      - ``SearchResult(done, error, band, vctrl_end)``
    * - ``open_loop(params, n, kvco_hz_per_v)``
-     - (phase margin in degrees, crossover in Hz)
+     - ``OpenLoop``: the sampled loop's margin (degrees) and crossover (Hz), the half-period
+       estimate, and the continuous-time margin and crossover
    * - ``phase_margin_deg(params, n, kvco_hz_per_v)``
-     - phase margin in degrees
+     - the sampled loop's phase margin in degrees
 
 Run as a script, ``python3 tools/loopmodel.py PARAMS FOLDER [--n N] [--range R] [--sweep]``
 prints the figures below for one file, and ``--sweep`` adds the search for every ratio of
@@ -268,12 +287,18 @@ T1 / 1.096 = 0.986 us, a little shorter than R·C1 itself, and the fast one 94 n
    * - Figure
      - By hand
      - Model
-   * - Crossover frequency
+   * - Crossover frequency, continuous-time loop
      - 1.833 MHz
      - 1.8330 MHz
-   * - Phase margin
+   * - Phase margin, continuous-time loop
      - 76.67°
      - 76.673°
+   * - Crossover frequency, sampled loop
+     - 1.8958 MHz (sum over the aliases)
+     - 1.8958 MHz
+   * - Phase margin, sampled loop
+     - 67.905° (sum over the aliases)
+     - 67.905°
    * - Phase error tail time constant
      - 0.986 us
      - 1.003 us
@@ -287,6 +312,8 @@ T1 / 1.096 = 0.986 us, a little shorter than R·C1 itself, and the fast one 94 n
      -
      - 0.249 us
 
+The sampled loop's figures by hand come from summing G(jω + j·2πm/T) over m = -100000 to
+100000, as ``tests/test_model.py`` does, and agree with the closed form to the digits shown.
 The model figures come from the model with the hand-made typical parameter set, in the run
 ``python3 tools/loopmodel.py tests/cases/model_typical.params build/model --sweep``. Its
 tail is fitted to ln|t_fb - t_ref| from 1 to 4 us of a 5 us acquisition. The model's tail is
