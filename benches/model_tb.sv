@@ -9,7 +9,7 @@ module model_tb;
     localparam real RESET_NS       = 200.0;
 
     logic       ref_clk = 1'b0;
-    logic       rst_n;
+    logic       rst_n = 1'b1;
     logic       searching;
     logic [3:0] fixed_band;
     logic       fixed_align;
@@ -20,7 +20,11 @@ module model_tb;
     logic       align, search_align;
     logic       done, error;
     logic       fb;
+
+    // The figures use the model's vctrl_now(), which also covers the time between its events.
+    /* verilator lint_off UNUSEDSIGNAL */
     real        vctrl;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     assign band  = searching ? search_band : fixed_band;
     assign hold  = searching ? search_hold : 1'b0;
@@ -38,12 +42,25 @@ module model_tb;
     integer n, high, code;
     real    run_ns, kvco;
 
-    // edge record for the loop runs
-    always @(posedge ref_clk) if (edges_file != 0) $fwrite(edges_file, "ref %.15e\n", $realtime * 1.0e-9);
-    always @(posedge fb) if (edges_file != 0) $fwrite(edges_file, "fb %.15e\n", $realtime * 1.0e-9);
+    // range and run time of the loop and search modes
+    task automatic read_range();
+        if (!$value$plusargs("range=%d", high) || high < 0 || high > 1)
+            $fatal(1, "ERROR model_tb: +range must be 0 or 1");
+        if (!$value$plusargs("run_ns=%f", run_ns) || run_ns <= 0.0) $fatal(1, "ERROR model_tb: no +run_ns");
+        range = high[0];
+    endtask
 
+    // edge record for the loop runs, time divided as in the model's time_s()
+    always @(posedge ref_clk) if (edges_file != 0) $fwrite(edges_file, "ref %.15e\n", $realtime / 1.0e9);
+    always @(posedge fb) if (edges_file != 0) $fwrite(edges_file, "fb %.15e\n", $realtime / 1.0e9);
+
+    // The reset starts high and falls after a #0, so that band_select sees a falling edge on its reset
+    // nets once they have settled, in a two-state simulator too.
+    initial #0 rst_n = 1'b0;
+
+    // Every mode ends at the one $finish below, because in Verilator a process runs on after $finish
+    // until it waits.
     initial begin
-        rst_n = 1'b0;
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "ERROR model_tb: no +mode");
         if (!$value$plusargs("n=%d", n) || n < 32 || n > 63) $fatal(1, "ERROR model_tb: +n must be 32 to 63");
         ratio = 5'(n - 32);
@@ -60,16 +77,11 @@ module model_tb;
                 0.5 * (dut.icp_up + dut.icp_dn), kvco, n, dut.r, dut.c1, dut.c2));
             $display("crossover_hz = %.6e", pll_model_pkg::crossover_hz(
                 0.5 * (dut.icp_up + dut.icp_dn), kvco, n, dut.r, dut.c1, dut.c2));
-            $finish;
         end
 
-        if (!$value$plusargs("range=%d", high) || high < 0 || high > 1)
-            $fatal(1, "ERROR model_tb: +range must be 0 or 1");
-        if (!$value$plusargs("run_ns=%f", run_ns) || run_ns <= 0.0) $fatal(1, "ERROR model_tb: no +run_ns");
-        range = high[0];
-
         // closed loop on a fixed code, reference started on the first divided edge
-        if (mode == "loop") begin
+        else if (mode == "loop") begin
+            read_range();
             if (!$value$plusargs("band=%d", code) || code < 0 || code > 15)
                 $fatal(1, "ERROR model_tb: +band must be 0 to 15");
             if (!$value$plusargs("edges=%s", edges_path)) $fatal(1, "ERROR model_tb: no +edges");
@@ -93,11 +105,11 @@ module model_tb;
             $fclose(edges_file);
             edges_file = 0;
             $display("vctrl_end = %.6f", dut.vctrl_now());
-            $finish;
         end
 
         // band search around the model, then the loop it releases
-        if (mode == "search") begin
+        else if (mode == "search") begin
+            read_range();
             searching = 1'b1;
             fork
                 forever #(HALF_PERIOD_NS) ref_clk = ~ref_clk;
@@ -105,10 +117,10 @@ module model_tb;
             join_none
             #(run_ns);
             $display("result %0d %0d %0d %0d %0d %.6f", high, n, done, error, search_band, dut.vctrl_now());
-            $finish;
         end
 
-        $fatal(1, "ERROR model_tb: unknown mode %s", mode);
+        else $fatal(1, "ERROR model_tb: unknown mode %s", mode);
+        $finish;
     end
 
 endmodule

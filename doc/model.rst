@@ -3,11 +3,11 @@ Loop model
 
 ``rtl/pll_model.sv`` is a real-number model of the Merpace loop in SystemVerilog. It
 contains the PFD, the charge pump, the loop filter, the VCO with its band and range, and the
-divider, and it runs in Icarus around ``rtl/band_select.sv`` or on a fixed code. The model
-is event driven. It solves the filter exactly between events and integrates the VCO phase
-with a quadrature, so its edges carry no time-step error that you would notice next to the
-transistor loop. Its parameters come from a text file, so that each corner can be described
-by its own pump and VCO simulations.
+divider, and it runs around ``rtl/band_select.sv`` or on a fixed code, in Icarus or in
+Verilator. The model is event driven. It solves the filter exactly between events and
+integrates the VCO phase with a quadrature, so its edges carry no time-step error that you
+would notice next to the transistor loop. Its parameters come from a text file, so that each
+corner can be described by its own pump and VCO simulations.
 
 .. list-table:: Ports of ``pll_model``
    :header-rows: 1
@@ -107,9 +107,10 @@ Parameter file
 --------------
 
 The file is named by the plusarg ``+model=PATH``. It has one ``name value`` a line in SI
-units, and ``#`` starts a comment. Every scalar below must appear exactly once. A missing,
-repeated, unknown or unreadable line stops the model at time 0 with an ``ERROR`` line and a
-non-zero exit.
+units, and ``#`` starts a comment. Every scalar below must appear exactly once. A value is a
+decimal number such as ``40e-6``, ``-0.5`` or ``1.5E+3``, and a range or code is one or two
+digits. A missing, repeated, unknown or unreadable line (``30k``, for example) stops the model at
+time 0 with an ``ERROR`` line and a non-zero exit.
 
 .. list-table::
    :header-rows: 1
@@ -212,9 +213,11 @@ G(s) = (icp/2π) · Z(s) · (2π·Kvco/s) / N with Z(s) = (1 + s·R·C1) / (s·(
 and find the crossover by bisection.
 
 ``tools/loopmodel.py`` writes parameter files and runs the bench. ``LoopModel(folder)``
-compiles the model once into ``folder``, and every run leaves its parameter file, log and
-edge file there. A run that exits non-zero, prints ``ERROR``, runs past 120 s or leaves out an
-expected line raises ``ModelError``.
+compiles the model once into ``folder`` with Icarus, and ``LoopModel(folder,
+simulator="verilator")`` builds a Verilator binary in ``folder/verilator`` instead. Every run
+leaves its parameter file, log and edge file in ``folder``. A build or run that exits non-zero,
+a run that prints ``ERROR``, runs past 120 s or leaves out an expected line raises
+``ModelError``.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +237,33 @@ expected line raises ``ModelError``.
    * - ``phase_margin_deg(params, n, kvco_hz_per_v)``
      - phase margin in degrees
 
-Run as a script, ``python3 tools/loopmodel.py PARAMS FOLDER [--n N] [--range R] [--sweep]``
-prints the figures below for one file, and ``--sweep`` adds the search for every ratio of
-both ranges.
+Run as a script, ``python3 tools/loopmodel.py PARAMS FOLDER [--n N] [--range R] [--sweep]
+[--simulator verilator]`` prints the figures below for one file, and ``--sweep`` adds the search
+for every ratio of both ranges.
+
+Simulators
+----------
+
+The model and its bench were run in Icarus Verilog and in Verilator, whose versions print as
+"Icarus Verilog version 13.0 (stable) (v13_0)" (``iverilog -V``) and "Verilator 5.046 2026-02-28
+rev conda-forge build 0" (``verilator --version``). Both read the same parameter files and give
+the same figures. Icarus stays the default of ``LoopModel`` and of the benches. To build the
+bench in Verilator and run a search, you can use
+
+.. code-block:: sh
+
+   verilator --binary --timing --top-module model_tb --Mdir FOLDER/verilator -o loopmodel \
+       rtl/band_select.sv rtl/pll_model_pkg.sv rtl/pll_model.sv benches/model_tb.sv
+   FOLDER/verilator/loopmodel +model=tests/cases/model_typical.params +mode=search +n=48 \
+       +range=1 +run_ns=60000
+
+The binary takes the plusargs of the bench table above. With the same four files,
+``verilator --lint-only -Wall --timing --top-module model_tb`` and ``iverilog -g2012 -Wall``
+print no warning. ``tests/test_model_verilator.py`` builds the binary and holds its search
+(code, done, error and final vctrl), every edge of an acquisition (within 1 fs) and the
+settling time (within 1e-9 relative) to the Icarus run. Comments in the sources mark the three
+places where the code avoids a Verilator 5.046 fault: the count that ``$sscanf`` returns, a
+``$realtime`` that is multiplied, and a reference edge lost by a ``fork ... join_any`` wait.
 
 Hand check at typical
 ---------------------
@@ -303,6 +330,12 @@ Run time
 The model runs on one core. The same run measured 12.5 s of CPU time for the 35 searches of
 both ranges (60 us of simulated time each, in one vvp process a ratio) and 0.025 s for one
 1.5 us acquisition run, process start included. The model's tests take about 4 s.
+
+The same run in Verilator, ``python3 tools/loopmodel.py tests/cases/model_typical.params
+build/model_verilator --sweep --simulator verilator``, printed every figure and every search
+result of the Icarus run unchanged. Its build took 10.9 s, and it measured 0.46 s of CPU time
+for the 35 searches and 0.003 s for one acquisition. The comparison tests take about 15 s, most
+of it for the build.
 
 What the model leaves out
 -------------------------

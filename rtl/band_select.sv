@@ -1,5 +1,7 @@
 // Band select
 
+`timescale 1ns / 1ps
+
 module band_select (
     input  logic       clk_ref,
     input  logic       rst_n,

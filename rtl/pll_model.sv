@@ -15,9 +15,10 @@ module pll_model (
 
     localparam int  SCALARS     = 11;
     localparam int  MAX_POINTS  = 8;
+    localparam int  MAX_WORDS   = 6;
     localparam int  QUEUE_DEPTH = 4;
-    localparam int  UP          = 0;
-    localparam int  DN          = 1;
+    localparam bit  UP          = 1'b0;
+    localparam bit  DN          = 1'b1;
     localparam real NS          = 1.0e-9;
     localparam real GAUSS_NODE  = 0.77459666924148338;  // sqrt(3/5)
     localparam real MAX_STEP    = 1.0e-6;
@@ -56,18 +57,77 @@ module pll_model (
     // divider: VCO cycles since the last rising fb edge or the release
     real cycles;
 
+    // end of the wait for the next internal event
+    event step_due;
+
     task automatic fail(input string message);
         $fatal(1, "ERROR pll_model: %s", message);
     endtask
 
+    function automatic bit is_digit(input logic [7:0] character);
+        return character >= "0" && character <= "9";
+    endfunction
+
+    // space, tab, line ends and other control characters
+    function automatic bit is_space(input logic [7:0] character);
+        return character <= " ";
+    endfunction
+
+    // a decimal number such as 40e-6, -0.5 or 1.5E+3, with nothing after it
+    function automatic bit is_number(input string text);
+        int k, mantissa, exponent;
+        k = 0;
+        if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
+        mantissa = 0;
+        while (k < text.len() && is_digit(text[k])) begin
+            k++;
+            mantissa++;
+        end
+        if (k < text.len() && text[k] == ".") begin
+            k++;
+            while (k < text.len() && is_digit(text[k])) begin
+                k++;
+                mantissa++;
+            end
+        end
+        if (mantissa == 0) return 1'b0;
+        if (k < text.len() && (text[k] == "e" || text[k] == "E")) begin
+            k++;
+            if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
+            exponent = 0;
+            while (k < text.len() && is_digit(text[k])) begin
+                k++;
+                exponent++;
+            end
+            if (exponent == 0) return 1'b0;
+        end
+        return k == text.len();
+    endfunction
+
+    // Icarus 13 crashes on atoreal() of an element of a string array, so the word is passed by value.
+    function automatic real number_value(input string text);
+        return text.atoreal();
+    endfunction
+
+    // value of a range or code written as one or two digits, else -1
+    function automatic int index_value(input string text);
+        if (text.len() == 0 || text.len() > 2 || !is_digit(text[0])) return -1;
+        if (text.len() == 2 && !is_digit(text[1])) return -1;
+        return text.atoi();
+    endfunction
+
     // read the parameter file
+    // Every line is split into words and each number is checked here rather than by $sscanf,
+    // because the simulators' $sscanf disagree on both. Verilator returns -1 instead of the count
+    // when the line ends before the last conversion, and its %f takes words such as 1e, - or 1.2.3.
     task automatic read_parameters();
-        string path, line, name, extra;
+        string path, line;
         string names [0:SCALARS - 1];
+        string words [0:MAX_WORDS - 1];
         real   values [0:SCALARS - 1];
         bit    seen [0:SCALARS - 1];
-        int    file, number, fields, found, high, code, count, k, j;
-        real   value, volts, hertz, swap;
+        int    file, number, word_count, start, found, high, code, count, k, j;
+        real   volts, hertz, swap;
 
         names[0] = "icp_up";  names[1] = "icp_dn";  names[2] = "reset_pulse"; names[3] = "pulse_skew";
         names[4] = "r";       names[5] = "c1";      names[6] = "c2";          names[7] = "hold_v";
@@ -82,20 +142,41 @@ module pll_model (
         if (file == 0) fail($sformatf("cannot open %s", path));
 
         number = 0;
-        while ($fgets(line, file)) begin
+        while ($fgets(line, file) != 0) begin
             number++;
 
-            // drop the comment, skip blank lines
+            // drop the comment
             for (k = 0; k < line.len(); k++)
                 if (line[k] == "#") break;
             if (k == 0) line = "";
             else line = line.substr(0, k - 1);
-            if ($sscanf(line, "%s", name) != 1) continue;
+
+            // split the rest into words, skip blank lines
+            word_count = 0;
+            start      = -1;
+            for (k = 0; k <= line.len(); k++)
+                if (k < line.len() && !is_space(line[k])) begin
+                    if (start < 0) start = k;
+                end else if (start >= 0) begin
+                    if (word_count < MAX_WORDS) words[word_count] = line.substr(start, k - 1);
+                    word_count++;
+                    start = -1;
+                end
+            if (word_count == 0) continue;
 
             // VCO table point
-            if (name == "vco") begin
-                fields = $sscanf(line, "%s %d %d %f %f %s", name, high, code, volts, hertz, extra);
-                if (fields != 5 || high < 0 || high > 1 || code < 0 || code > 15 || hertz <= 0.0)
+            if (words[0] == "vco") begin
+                high  = -1;
+                code  = -1;
+                volts = 0.0;
+                hertz = 0.0;
+                if (word_count == 5 && is_number(words[3]) && is_number(words[4])) begin
+                    high  = index_value(words[1]);
+                    code  = index_value(words[2]);
+                    volts = number_value(words[3]);
+                    hertz = number_value(words[4]);
+                end
+                if (high < 0 || high > 1 || code < 0 || code > 15 || hertz <= 0.0)
                     fail($sformatf("%s:%0d: expected 'vco RANGE CODE VCTRL FREQ'", path, number));
                 if (points[high][code] == MAX_POINTS)
                     fail($sformatf("%s:%0d: more than %0d points for one code", path, number, MAX_POINTS));
@@ -106,14 +187,14 @@ module pll_model (
             end
 
             // scalar parameter
-            fields = $sscanf(line, "%s %f %s", name, value, extra);
-            found  = -1;
+            found = -1;
             for (k = 0; k < SCALARS; k++)
-                if (name == names[k]) found = k;
-            if (found < 0) fail($sformatf("%s:%0d: unknown parameter '%s'", path, number, name));
-            if (fields != 2) fail($sformatf("%s:%0d: expected '%s VALUE'", path, number, name));
-            if (seen[found]) fail($sformatf("%s:%0d: %s given twice", path, number, name));
-            values[found] = value;
+                if (words[0] == names[k]) found = k;
+            if (found < 0) fail($sformatf("%s:%0d: unknown parameter '%s'", path, number, words[0]));
+            if (word_count != 2 || !is_number(words[1]))
+                fail($sformatf("%s:%0d: expected '%s VALUE'", path, number, words[0]));
+            if (seen[found]) fail($sformatf("%s:%0d: %s given twice", path, number, words[0]));
+            values[found] = number_value(words[1]);
             seen[found]   = 1'b1;
         end
         $fclose(file);
@@ -172,9 +253,16 @@ module pll_model (
         return level2 + slope * s + fast2 * $exp(lambda_fast * s) + slow2 * $exp(lambda_slow * s);
     endfunction
 
+    // simulation time in seconds
+    // The time is divided rather than multiplied by NS, because Verilator 5.046 truncates $realtime
+    // to whole nanoseconds when it is a factor of a product.
+    function automatic real time_s();
+        return $realtime / 1.0e9;
+    endfunction
+
     // vctrl between events, for the testbench
     function automatic real vctrl_now();
-        return vctrl_after($realtime * NS - now_s);
+        return vctrl_after(time_s() - now_s);
     endfunction
 
     // VCO cycles over the next s seconds, three-point Gauss-Legendre
@@ -281,7 +369,7 @@ module pll_model (
 
     // An edge reaches its flip-flop after that side's share of pulse_skew, so the pulses start apart
     // but end together, as with a skew in the PFD's input paths.
-    task automatic pfd_input(input int side);
+    task automatic pfd_input(input bit side);
         if (edge_count[side] == QUEUE_DEPTH) fail("PFD edges pile up behind pulse_skew");
         edge_time[side][edge_count[side]] = now_s + skew_delay[side];
         edge_count[side]++;
@@ -301,6 +389,8 @@ module pll_model (
         end
     endtask
 
+    // The code is checked after every wake but not at the start, because a two-state simulator can show
+    // the model any code at time 0 before the testbench has set its inputs.
     task automatic check_code();
         if (!align_seen && points[high_seen][code_seen] == 0)
             fail($sformatf("no VCO point for range %0d code %0d", high_seen, code_seen));
@@ -321,9 +411,11 @@ module pll_model (
 
         // start once every input is driven
         // The XOR reduction finds X and Z because Icarus 13 gives a wrong $isunknown on a concatenation.
-        while ((^{ref_clk, band, range, hold, align, ratio}) === 1'bx)
-            @(ref_clk or band or range or hold or align or ratio);
-        now_s          = $realtime * NS;
+        // A two-state simulator such as Verilator has no unknown input, so there the wait ends at once.
+        /* verilator lint_off WAITCONST */
+        wait ((^{ref_clk, band, range, hold, align, ratio}) !== 1'bx);
+        /* verilator lint_on WAITCONST */
+        now_s          = time_s();
         v1             = v_start;
         v2             = v_start;
         cycles         = 0.0;
@@ -336,7 +428,6 @@ module pll_model (
         high_seen  = range;
         code_seen  = band;
         ratio_seen = ratio;
-        check_code();
         set_modes();
 
         forever begin
@@ -357,12 +448,20 @@ module pll_model (
             end
 
             // wait for it or for an input to change
+            // The delay runs in a process of its own, because in Verilator 5.046 a fork...join_any whose
+            // delay ends together with its sibling's @(ref_clk) loses that ref_clk edge for the rest of
+            // the design.
             wait_ns = horizon / NS - $realtime;
             if (wait_ns > 0.5e-6) begin
                 fork
-                    #(wait_ns);
-                    @(ref_clk or band or range or hold or align or ratio);
-                join_any
+                    begin
+                        /* verilator lint_off ZERODLY */
+                        #(wait_ns);  // over 0.5 fs, never #0
+                        /* verilator lint_on ZERODLY */
+                        -> step_due;
+                    end
+                join_none
+                @(ref_clk or band or range or hold or align or ratio or step_due);
                 disable fork;
             end
             if ((^{ref_clk, band, range, hold, align, ratio}) === 1'bx) fail("an input went unknown");
@@ -370,12 +469,12 @@ module pll_model (
             // advance to the event, or to the input change before it
             // Delays are rounded to the 1 fs precision, so an event counts as reached within 1 fs
             // and the state moves to its exact time.
-            reached = ($realtime * NS >= horizon - 1.0e-15);
+            reached = (time_s() >= horizon - 1.0e-15);
             if (reached) begin
                 advance(horizon, divider_due ? 0.0 : gain);
                 if (divider_due) cycles = target;
-            end else if ($realtime * NS > now_s) begin
-                advance($realtime * NS, align_seen ? 0.0 : cycles_in($realtime * NS - now_s));
+            end else if (time_s() > now_s) begin
+                advance(time_s(), align_seen ? 0.0 : cycles_in(time_s() - now_s));
             end
 
             // divider edge

@@ -1,5 +1,7 @@
 // Loop analysis functions of the real-number model
 
+`timescale 1ns / 1fs
+
 package pll_model_pkg;
 
     localparam real PI = 3.14159265358979323846;

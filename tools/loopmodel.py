@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs of the loop's real-number model in Icarus."""
+"""Runs of the loop's real-number model in Icarus or Verilator."""
 
 import argparse
 import itertools
@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from collections import namedtuple
 
 import numpy as np
@@ -21,6 +22,9 @@ SCALARS = ("icp_up", "icp_dn", "reset_pulse", "pulse_skew", "r", "c1", "c2", "ho
 RANGES = {0: range(32, 48), 1: range(45, 64)}
 RESULT = re.compile(r"^result (\d+) (\d+) (\d+) (\d+) (\d+) (\S+)$", re.M)
 TIMEOUT_S = 120
+BUILD_TIMEOUT_S = 600
+SIMULATORS = ("icarus", "verilator")
+VERILATOR_OPTIONS = ("--timing", "--top-module", "model_tb")
 
 SearchResult = namedtuple("SearchResult", "done error band vctrl_end")
 
@@ -88,23 +92,42 @@ def figure(output, name):
 class LoopModel:
     """The model compiled into one run folder; every run writes its files there."""
 
-    def __init__(self, folder, step_scale=1.0):
+    def __init__(self, folder, step_scale=1.0, simulator="icarus"):
+        if simulator not in SIMULATORS:
+            raise ValueError(f"simulator must be one of {', '.join(SIMULATORS)}, not {simulator!r}")
         self.folder = os.path.abspath(folder)
         self.step_scale = step_scale
-        self.binary = os.path.join(self.folder, "loopmodel.vvp")
+        self.simulator = simulator
         self.names = itertools.count()
         os.makedirs(self.folder, exist_ok=True)
-        command = ["iverilog", "-g2012", "-Wall", "-o", self.binary] + [spicerun.project_file(s) for s in SOURCES]
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-        if result.returncode != 0:
-            raise ModelError("iverilog: " + result.stderr.strip())
+        sources = [spicerun.project_file(s) for s in SOURCES]
+
+        # compile into the run folder
+        if simulator == "icarus":
+            self.binary = os.path.join(self.folder, "loopmodel.vvp")
+            command = ["iverilog", "-g2012", "-Wall", "-o", self.binary] + sources
+            self.command = ["vvp", "-n", self.binary]
+        else:
+            build = os.path.join(self.folder, "verilator")
+            self.binary = os.path.join(build, "loopmodel")
+            command = ["verilator", "--binary", *VERILATOR_OPTIONS, "--Mdir", build, "-o", "loopmodel"] + sources
+            self.command = [self.binary]
+        started = time.monotonic()
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT_S,
+                                    cwd=self.folder)
+        except subprocess.TimeoutExpired as exc:
+            raise ModelError(f"{command[0]}: no model after {BUILD_TIMEOUT_S} s") from exc
+        self.build_s = time.monotonic() - started
+        if result.returncode != 0 or not os.path.isfile(self.binary):
+            raise ModelError(f"{command[0]}: " + (result.stderr or result.stdout).strip())
 
     def run(self, label, params, arguments):
-        """One vvp run; returns its output, which is also kept in the folder."""
+        """One simulation; returns its output, which is also kept in the folder."""
         name = f"{label}_{next(self.names)}"
         path = os.path.join(self.folder, name + ".params")
         write_params(path, params)
-        command = ["vvp", "-n", self.binary, f"+model={path}", f"+step_scale={self.step_scale}"] + list(arguments)
+        command = self.command + [f"+model={path}", f"+step_scale={self.step_scale}"] + list(arguments)
         try:
             result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=self.folder)
         except subprocess.TimeoutExpired as exc:
@@ -113,7 +136,7 @@ class LoopModel:
         with open(os.path.join(self.folder, name + ".log"), "w") as handle:
             handle.write(output)
         if result.returncode != 0 or "ERROR" in output:
-            raise ModelError(f"{name}: vvp exit {result.returncode}: {output.strip()}")
+            raise ModelError(f"{name}: {self.simulator} exit {result.returncode}: {output.strip()}")
         return output
 
     def loop(self, params, n, high, code, v_start, run_ns):
@@ -181,11 +204,13 @@ def main():
     parser.add_argument("--n", type=int, default=48)
     parser.add_argument("--range", type=int, default=1, dest="high")
     parser.add_argument("--sweep", action="store_true", help="also search every ratio of both ranges")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="icarus")
     options = parser.parse_args()
     params = read_params(options.params)
-    model = LoopModel(options.folder)
+    model = LoopModel(options.folder, simulator=options.simulator)
     n, high = options.n, options.high
-    print(f"loop model, {options.params}, ratio {n}, range {high}", flush=True)
+    print(f"loop model in {options.simulator}, built in {model.build_s:.1f} s, {options.params}, ratio {n}, "
+          f"range {high}", flush=True)
 
     # search, then acquisition from the start voltage on the searched code
     result = model.search(params, n, high, 60000)
