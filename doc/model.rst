@@ -280,7 +280,8 @@ The binary takes the plusargs of the bench table above. With the same four files
 ``verilator --lint-only -Wall --timing --top-module model_tb`` and ``iverilog -g2012 -Wall``
 print no warning. ``tests/test_model_verilator.py`` builds the binary and holds its search
 (code, done, error and final vctrl), every edge of an acquisition (within 1 fs) and the
-settling time (within 1e-9 relative) to the Icarus run. Comments in the sources mark the three
+settling time (within 1e-9 relative) to the Icarus run, and the margin mode's five figures
+(within 1e-6 relative). Comments in the sources mark the three
 places where the code avoids a Verilator 5.046 fault: the count that ``$sscanf`` returns, a
 ``$realtime`` that is multiplied, and a reference edge lost by a ``fork ... join_any`` wait.
 

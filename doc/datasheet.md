@@ -53,7 +53,7 @@ The resistor is about 38 kOhm and gives 20 uA at 1.2 V and the typical corner. T
 
 **Align and release.** Once a code is confirmed, `align` is high for 2 reference periods and resets every divider cell. `align` falls just after a rising reference edge, and `hold` falls on the following falling edge. The first reference edge that the PFD compares is therefore the next rising edge, with 25 ns of margin on either side, and the divider restarts in step with the reference. `done` rises one reference period after `align` falls.
 
-**Lock.** The loop then acquires from the hold level. The macro has no lock detector, so `done` only tells you that the loop is released. The specification's acquisition limit is 1.5 us to within 0.1 % of the target (model, N = 48), and you should allow at least that time after `done` before you enable `clk` into the clock tree. You need not repeat the search when the temperature changes after power-up. The drift_coverage row checks this at typical process and supply.
+**Lock.** The loop then acquires from the hold level. The macro has no lock detector, so `done` only tells you that the loop is released. The specification's acquisition limit is 1.5 us to within 0.1 % of the target (model, N = 48 from 0.6 V). At other ratios the start lies up to half a code step from the lock voltage, and at slow_cold ratio 63 starts about 100 mV below it on the top code of range 1. The row acquisition_every_ratio in the results below gives the slowest ratio at each corner (model, from the hold level). It is met at typical and fast_hot, but at slow_cold it is about 2.3 us, over the 1.5 us aimed at, so allow 2.5 us after `done` before you enable `clk` into the clock tree if your part can run at low supply and low temperature. You need not repeat the search when the temperature changes after power-up. The drift_coverage row checks this at the process and supply of every corner, with the code searched at -40 C and the loop locked at 105 C, and the reverse.
 
 ## Calibration procedure
 
@@ -69,7 +69,7 @@ The same procedure serves both ranges. The range pin only selects which set of 1
 1. Hold `rst_n` low, and set `range` and `ratio` = N - 32 from the table for your range.
 2. Release `rst_n` from a register clocked by `ref`.
 3. Wait for `done`. When the first search succeeds, `done` rises 893 reference periods (44.65 us) after the release.
-4. Allow the specification's acquisition time of 1.5 us after `done` before you use `clk`.
+4. Allow 1.5 us after `done` before you use `clk`, or 2.5 us if the part can run at slow_cold (see Lock above).
 
 If `error` rises instead of `done`, follow the advice under Error below.
 
@@ -119,6 +119,10 @@ Check the range and ratio against the table under Calibration procedure, then th
 ### Done
 
 `done` rises one reference period after the loop is released and stays high until the next reset or change of ratio or range. It means that the search has finished and the loop is running from the confirmed code. It does not mean that the loop is locked, and it does not check the pump or its bias.
+
+## Loop model
+
+The real-number model of the loop (`rtl/pll_model.sv` with its package `rtl/pll_model_pkg.sv`, described in the Merpace loop model document) is meant for your chip's SystemVerilog simulation. It was run in Icarus Verilog 13.0 and in Verilator 5.046 (`verilator --binary --timing`), and both give the same search results, edges and margins on the same parameter file (`tests/test_model_verilator.py`). Both simulators lint it clean with all warnings on. The benches of this project run it in Icarus. Its phase margins are those of the sampled loop, in which each reference period's charge enters the filter as an impulse.
 
 ## Results
 
