@@ -103,11 +103,11 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | Bench | What it runs | Figures |
 |---|---|---|
 | `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples, and each run keeps both sweeps in `pump_sweep.data` | `mismatch_pct`, `icp_ua` |
-| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4 and 0.8 V, with its hold-level point between them (the bench fails on a tuning that is not monotonic), the divider at the VCO's top speed for 3.2 divided periods, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, the phase margin of every ratio with the Kvco of its searched code at its lock voltage, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_phase_margin_deg`, `logic_failures` |
-| `lock` | the search's trial codes and the VCO's tuned lock voltage on the first divider cell and the output buffer, with the offset bench's own deck at the corner beside them; the loop model from 10 mV above the tuned voltage, and the pump's inner nodes after six events at the bench's balance; then side by side the settling run from 10 mV above the tuned voltage (reference on the first fb edge, lasting 1.25 times the model's settling and one window more) and the locked run (ten reference periods from the tuned voltage, reference at the bench's balance, pump nodes as they stand between events). Each run continues from a pre-run of the whole core with the reference held low, which stops on the first fb edge: the run starts 1 ns before it from every node's pre-run voltage | `settle_us`, `settled_phase_error_ps`, `static_phase_offset_ps`, `locked_skew_ps`, `bench_balance_ps`, `offset_gap_ps`, `offset_movement_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `model_settle_us`, `model_error_pct` |
-| `margin` | the pump's Icp and the loop filter's R, C1 and C2 from block runs at the corner, then the loop model's phase margin for every ratio of both ranges at Kvco/f of 0.30 and 0.60 /V | `phase_margin_deg`, `crossover_mhz` |
+| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4 and 0.8 V, with its hold-level point between them (the bench fails on a tuning that is not monotonic), the divider at the VCO's top speed for 3.2 divided periods, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, acquisition of every ratio of both ranges from the hold level on its searched code, the sampled loop's phase margin of every ratio with the Kvco of its searched code at its lock voltage, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_acquisition_worst_us` with its range and ratio, `model_phase_margin_deg`, `model_continuous_margin_deg`, `logic_failures` |
+| `lock` | the search's trial codes and the VCO's tuned lock voltage on the first divider cell and the output buffer, with the offset bench's own deck at the corner beside them; the loop model from 10 mV above and from 10 mV below the tuned voltage, and the pump's inner nodes after six events at the bench's balance; then side by side the settling run from 10 mV off the tuned voltage on the side that the model finds slower (reference on the first fb edge, lasting 1.25 times the model's settling and one window more) and the locked run (ten reference periods from the tuned voltage, reference at the bench's balance, pump nodes as they stand between events). Each run continues from a pre-run of the whole core with the reference held low, which stops on the first fb edge: the run starts 1 ns before it from every node's pre-run voltage | `settle_us`, `settled_phase_error_ps`, `static_phase_offset_ps`, `locked_skew_ps`, `bench_balance_ps`, `offset_gap_ps`, `offset_movement_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `start_offset_mv`, `model_settle_above_us`, `model_settle_below_us`, `model_settle_us`, `model_error_pct` |
+| `margin` | the pump's Icp and the loop filter's R, C1 and C2 from block runs at the corner, then the sampled loop model's phase margin for every ratio of both ranges at Kvco/f of 0.30 and 0.60 /V, with the half-period estimate and the continuous-time margin beside it | `phase_margin_deg`, `crossover_mhz`, `half_period_margin_deg`, `continuous_margin_deg` |
 | `acquire` | the search's trial codes, then the closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference, released on the first reference edge, 10 ns after the start, and run for 0.65 us after the release; the flip-flops run only until 30 ns after the release, and the loop continues from every node's voltage there with align and hold held low by sources | `frequency_error_pct`, `settle_us`, `hold_level_v` |
-| `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
+| `drift` | at the corner's process and supply, every code at the hold level and the search at -40 C and at 105 C; the hold table at the other extreme orders the ratios by their distance in ln f from the hold level, and the codes of the ratios nearest each edge of the window are tuned at that edge at the other extreme, more of them while an untuned ratio could lie nearer the edge at 0.8 times the least slope measured | `drift_coverage_margin_mv` |
 | `jitter` | an estimate from .noise of one ring stage and of the reference at the bank gate at the 960 MHz operating point | `period_jitter_ps` |
 | `vcostart` | the supply ramped from zero in 100 ns with every node at zero, the VCO's threshold reference and ring after it | `reference_start_ns` |
 | `flow` | `rtl/band_select.sv` through the kit's OpenROAD flow (`flow/config.mk`, `flow/band_select.sdc`) on a 140 um die with two threads: repair at the slow and fast Liberty corners, fillers placed before detailed routing; then on the final layout OpenSTA at both corners with the extracted SPEF and a 5 % derate, and the router's violations, the kit's KLayout deck without its global density rules, antennas, placement, unrouted nets and Liberty's slew, capacitance and fanout limits | `setup_slack_ns`, `hold_slack_ns`, `violations` |
