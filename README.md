@@ -84,7 +84,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 ## Using it
 
-These commands do the work on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout):
+These commands do the work on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog, Verilator, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout):
 
 | Command | What it does |
 |---|---|
