@@ -61,32 +61,42 @@ def slope_at(tuning, volts):
 
 def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
     """Acquisition, least phase margin and the logic's search around the model, with this corner's blocks."""
-    reset_pulse, pulse_skew = modelparams.pfd_pulses(env)
     r, c1, c2 = modelparams.filter_values(env)
-    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, reset {reset_pulse * 1e12:.0f} ps, "
+    code = searched[(ACQUIRE_RANGE, ACQUIRE_N)]
+    v_lock = locked_voltage(tuning[(ACQUIRE_RANGE, code)], ACQUIRE_N * pllmeasure.REFERENCE_HZ)
+
+    # pump gain in charge over the acquisition's standing phase error, and the first event's extra charge
+    skew = modelparams.standing_skew(ACQUIRE_FROM_V, v_lock, 0.5 * (up + down), r)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulses = pool.submit(modelparams.pfd_pulses, env)
+        gain, first_charge = modelparams.pump_charges(env, ACQUIRE_FROM_V, skew,
+                                                      ACQUIRE_N * pllmeasure.REFERENCE_HZ)
+        reset_pulse, pulse_skew = pulses.result()
+    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA at DC, {gain * 1e6:.2f} uA in charge over "
+          f"{skew * 1e12:.0f} ps, first event {first_charge * 1e15:.2f} fC, reset {reset_pulse * 1e12:.0f} ps, "
           f"skew {pulse_skew * 1e12:.1f} ps, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
           f"hold {hold_v:.4f} V through {r_hold / 1e3:.2f} kOhm", flush=True)
 
     # searched codes by their tuning, the others by their frequency at the hold voltage
     vco = {key: [(hold_v, hertz)] for key, hertz in table.items()}
     vco.update({key: sorted(points.items()) for key, points in tuning.items()})
-    params = {"icp_up": up, "icp_dn": down, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
+    params = {"icp_up": gain, "icp_dn": gain, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
               "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": 0.0,
-              "kvco_over_f": float(np.mean(kvco)), "vco": vco}
+              "kvco_over_f": float(np.mean(kvco)), "first_charge": first_charge, "vco": vco}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
 
     # acquisition on the searched code from 0.6 V
-    code = searched[(ACQUIRE_RANGE, ACQUIRE_N)]
     acquisition = model.settle_us(params, ACQUIRE_N, ACQUIRE_RANGE, code, ACQUIRE_FROM_V, ACQUIRE_RUN_NS)
     print(f"  model: N={ACQUIRE_N} on code {code} from {ACQUIRE_FROM_V} V settles in {acquisition:.3f} us",
           flush=True)
 
-    # phase margin with the Kvco of each ratio's searched code at its lock voltage
+    # phase margin with the Kvco of each ratio's searched code at its lock voltage, on the pump's DC currents
+    small_signal = dict(params, icp_up=up, icp_dn=down)
     margins = []
     for (high, n), band in sorted(searched.items()):
         volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
         kvco_hz = n * pllmeasure.REFERENCE_HZ * slope_at(tuning[(high, band)], volts)
-        margins.append((model.phase_margin_deg(params, n, kvco_hz), high, n))
+        margins.append((model.phase_margin_deg(small_signal, n, kvco_hz), high, n))
     least = min(margins)
     print(f"  model: least phase margin {least[0]:.1f} deg at range {least[1]}, ratio {least[2]}", flush=True)
 

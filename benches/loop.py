@@ -18,6 +18,7 @@ RATIO_N = 48
 HIGH_RANGE = 1
 TARGET_HZ = RATIO_N * pllmeasure.REFERENCE_HZ
 LOCK_MARGIN = 1.25
+START_ABOVE_V = 0.010
 MODEL_RUN_NS = 1000
 LOCKED_PERIODS = 10
 ACQUIRE_US = 0.65
@@ -225,22 +226,31 @@ def offset_balance(env):
 def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
     """The lock row's start on the loop model, with this corner's blocks and the tuning runs' points."""
     up, down = modelparams.pump_currents(env)
-    reset_pulse, pulse_skew = modelparams.pfd_pulses(env)
     r, c1, c2 = modelparams.filter_values(env)
     hold_v, r_hold = modelparams.hold_source(env)
+    v_start = vtuned + START_ABOVE_V
+
+    # The pump's gain is its charge per event over the phase error that the start holds, with fb as the
+    # divider makes it, not its DC current. Its first event from idle adds a charge of its own.
+    skew = modelparams.standing_skew(v_start, vtuned, 0.5 * (up + down), r)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulses = pool.submit(modelparams.pfd_pulses, env)
+        gain, first_charge = modelparams.pump_charges(env, v_start, skew, TARGET_HZ)
+        reset_pulse, pulse_skew = pulses.result()
 
     # the tuned point, and the other tuning points that lie clear of those kept
     points = [(vtuned, ftuned)]
     for volts, hertz in tuned_points:
         if all(abs(volts - kept) > 0.01 for kept, _ in points):
             points.append((volts, hertz))
-    params = {"icp_up": up, "icp_dn": down, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
-              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": vtuned + 0.010,
-              "kvco_over_f": slope, "vco": {(HIGH_RANGE, code): sorted(points)}}
+    params = {"icp_up": gain, "icp_dn": gain, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
+              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": v_start,
+              "kvco_over_f": slope, "first_charge": first_charge, "vco": {(HIGH_RANGE, code): sorted(points)}}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
-    settle = model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + 0.010, MODEL_RUN_NS)
-    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-          f"C2 {c2 * 1e12:.3f} pF, settles in {settle:.3f} us", flush=True)
+    settle = model.settle_us(params, RATIO_N, HIGH_RANGE, code, v_start, MODEL_RUN_NS)
+    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA at DC, {gain * 1e6:.2f} uA in charge over "
+          f"{skew * 1e12:.0f} ps, first event {first_charge * 1e15:.2f} fC, R {r / 1e3:.2f} kOhm, "
+          f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, settles in {settle:.3f} us", flush=True)
     return settle
 
 
@@ -261,7 +271,7 @@ def lock(env):
         def settling_run():
             model_settle = model_lock(env, code, vtuned, ftuned, slope, tuned_points)
             lock_s = LOCK_MARGIN * model_settle * 1e-6 + (pllmeasure.WINDOW_PERIODS + 0.4) * period
-            return model_settle, closed_loop(env, "lock", code, vtuned + 0.010, lock_s)
+            return model_settle, closed_loop(env, "lock", code, vtuned + START_ABOVE_V, lock_s)
 
         # The locked run starts at its equilibrium: C1 and C2 at the VCO's tuning for 960 MHz, ref placed
         # at the offset bench's balance and the pump's slow nodes as they stand between events.

@@ -24,7 +24,8 @@ def main():
     print(f"  Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
           f"C2 {c2 * 1e12:.3f} pF", flush=True)
     params = {"icp_up": up, "icp_dn": down, "r": r, "c1": c1, "c2": c2, "reset_pulse": 300e-12,
-              "pulse_skew": 0.0, "hold_v": 0.6, "r_hold": 9.4e3, "v_start": 0.6, "kvco_over_f": 0.45}
+              "pulse_skew": 0.0, "hold_v": 0.6, "r_hold": 9.4e3, "v_start": 0.6, "kvco_over_f": 0.45,
+              "first_charge": 0.0}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
 
     # every ratio of both ranges at both ends of the span

@@ -66,6 +66,11 @@ The tests hold the model to these values (+30 ps for 40 and 44 uA, -30 ps the ot
 round, and -10 ps for a 10 ps skew). Note that a skew that delayed the whole DN pulse would
 move no charge and would give no offset in a model with ideal current sources.
 
+A transistor pump that has idled since the start or since ``hold`` fell takes a charge of its
+own at its first event, because its bias nodes start from their operating point. The model
+adds ``first_charge`` to C2 at the reset that ends the first event after the start or after
+``hold`` rises. The charge then shares with C1 through R as any other.
+
 **Filter.** C2 is the capacitance at ``vctrl`` (v2), and R in series with C1 (v1) is in
 parallel with it. With the pump current i and, while ``hold`` is high, the hold divider,
 
@@ -138,14 +143,18 @@ non-zero exit.
    * - ``kvco_over_f``
      - 1/V
      - d ln f / d vctrl for a code with a single point
+   * - ``first_charge``
+     - C
+     - extra charge into vctrl at the first PFD event after the start or a hold, UP positive
    * - ``vco RANGE CODE VCTRL FREQ``
      - V, Hz
      - one tuning point, up to eight a code, frequency rising with vctrl
 
 ``tests/cases/model_typical.params`` is a hand-made typical parameter set. Its filter is
 the schematic's nominal one with about 0.2 pF of pump, VCO and wire added to C2, its pump,
-reset pulse, hold and Kvco/f are round values near the typical corner, and its VCO points are
-the frequencies at 0.6 V that the typical calibration run printed.
+reset pulse, hold and Kvco/f are round values near the typical corner, its first event has no
+extra charge, and its VCO points are the frequencies at 0.6 V that the typical calibration
+run printed.
 
 Parameters at each corner
 -------------------------
@@ -160,7 +169,12 @@ that they make themselves, with the corner's models and the extracted PFD and pu
    * - Parameters
      - Block run
    * - ``icp_up``, ``icp_dn``
-     - the pump alone, UP and then DN held on, output at 0.6 V (operating points)
+     - both the pump's charge gain: the PFD driving the pump from idle for three events, fb
+       high for one VCO period as the divider makes it, output at the run's start voltage,
+       once with coincident edges and once at the start's standing skew. The gain is the
+       difference of the third events' charges over the difference of their skews
+   * - ``first_charge``
+     - the same coincident run: the first event's charge less the third's
    * - ``reset_pulse``, ``pulse_skew``
      - the PFD driving the pump with coincident ref and fb edges, output at 0.6 V: the mean
        width of upb and dn, and dn's rise less upb's fall, at the second edge
@@ -174,9 +188,20 @@ that they make themselves, with the corner's models and the extracted PFD and pu
      - calibration: every code at the hold level, and each searched code at 0.4, 0.6 and 0.8 V;
        lock: the tuning runs of its searched code
 
-C2 includes the pump's output and the route but not the VCO's tuning gate, about 20 fF. At
-slow_cold, for example, the calibration run (outside CI, ``signoff sim signoff/merpace.toml
-calibration --corner slow_cold``) gave 28.3 and 28.4 uA, a reset pulse of 520 ps, 30.1 ps
+The standing skew is the phase error whose average pump current holds the start's offset
+from the lock voltage across R, -(v_start - v_lock) · 50 ns / (Icp · R), with the DC Icp of
+the pump alone (UP and then DN held on, output at 0.6 V). It is never taken below 100 ps.
+fb is the divider's first-cell modulus output, high for about one VCO period. Once fb leads
+by a few hundred picoseconds it has fallen before the PFD's reset, and the DN flip-flop then
+clears about 40 ps sooner, so the charge gain over a start's phase error is below both the
+DC current and the slope near the balance (``doc/notes/model-agreement-pump-charge.rst``).
+The calibration bench's phase margin keeps the DC currents.
+
+C2 includes the pump's output and the route but not the VCO's control input. That input was
+70 to 74 fF in ac runs of the schematic VCO at the locked point of each corner, and it moved
+the lock row's model settling by less than 0.2 % (the note above). At slow_cold, for example,
+the calibration run (outside CI, ``signoff sim signoff/merpace.toml calibration --corner
+slow_cold``) gave DC pump currents of 28.3 and 28.4 uA, a reset pulse of 520 ps, 30.1 ps
 of skew, 27.2 kOhm, 39.8 pF and 0.478 pF, and a hold level of 0.593 V through 9.4 kOhm.
 
 Testbench and runner
@@ -308,6 +333,8 @@ What the model leaves out
 -------------------------
 
 The pump is two ideal current sources, so the output resistance and the channel charge of the
-transistor pump appear only as far as they are folded into ``icp_up`` and ``icp_dn``. The
-reference has ideal edges, the divider has no delay, and the PFD has no delay other than the
-skew. The model has no noise.
+transistor pump appear only as far as they are folded into ``icp_up`` and ``icp_dn``. Its
+charge is linear in the skew, while the transistor pump's gain drops where fb falls before the
+reset, so the gain is taken over the skews of the run it serves. Only the first event after
+idle carries extra charge. The reference has ideal edges, the divider has no delay, and the
+PFD has no delay other than the skew. The model has no noise.

@@ -13,7 +13,7 @@ module pll_model (
     output real        vctrl
 );
 
-    localparam int  SCALARS     = 11;
+    localparam int  SCALARS     = 12;
     localparam int  MAX_POINTS  = 8;
     localparam int  QUEUE_DEPTH = 4;
     localparam int  UP          = 0;
@@ -26,6 +26,7 @@ module pll_model (
 
     // parameters from the +model file, step scale from +step_scale
     real icp_up, icp_dn, reset_pulse, pulse_skew, r, c1, c2, hold_v, r_hold, v_start, kvco_over_f;
+    real first_charge;
     real step_scale;
 
     // VCO tuning, by range and code, sorted by vctrl: ln f and its slope up to the next point
@@ -48,6 +49,7 @@ module pll_model (
     // PFD flip-flops, and the edges on their way to them through the input skew
     logic flop [0:1];
     logic reset_pending;
+    logic first_pending;
     real  reset_at;
     real  skew_delay [0:1];
     real  edge_time [0:1][0:QUEUE_DEPTH - 1];
@@ -71,7 +73,7 @@ module pll_model (
 
         names[0] = "icp_up";  names[1] = "icp_dn";  names[2] = "reset_pulse"; names[3] = "pulse_skew";
         names[4] = "r";       names[5] = "c1";      names[6] = "c2";          names[7] = "hold_v";
-        names[8] = "r_hold";  names[9] = "v_start"; names[10] = "kvco_over_f";
+        names[8] = "r_hold";  names[9] = "v_start"; names[10] = "kvco_over_f"; names[11] = "first_charge";
         for (k = 0; k < SCALARS; k++) seen[k] = 1'b0;
         for (high = 0; high < 2; high++)
             for (code = 0; code < 16; code++)
@@ -131,6 +133,7 @@ module pll_model (
         r_hold      = values[8];
         v_start     = values[9];
         kvco_over_f = values[10];
+        first_charge = values[11];
         if (icp_up < 0.0 || icp_dn < 0.0 || reset_pulse <= 0.0 || r <= 0.0 || c1 <= 0.0 || c2 <= 0.0
             || r_hold <= 0.0 || kvco_over_f <= 0.0)
             fail($sformatf("%s: currents, reset_pulse, r, c1, c2, r_hold and kvco_over_f must be positive", path));
@@ -330,6 +333,7 @@ module pll_model (
         edge_count[UP] = 0;
         edge_count[DN] = 0;
         pfd_clear();
+        first_pending = 1'b1;
         ref_seen   = ref_clk;
         hold_seen  = hold;
         align_seen = align;
@@ -387,13 +391,20 @@ module pll_model (
                 end else fb = 1'b0;
             end
 
-            // PFD reset
-            if (reset_pending && reset_at <= now_s) pfd_clear();
+            // PFD reset, the first after a start or a hold with the pump's extra charge
+            if (reset_pending && reset_at <= now_s) begin
+                pfd_clear();
+                if (first_pending) v2 = v2 + first_charge / c2;
+                first_pending = 1'b0;
+            end
 
             // inputs
             if (hold !== hold_seen) begin
                 hold_seen = hold;
-                if (hold) pfd_clear();
+                if (hold) begin
+                    pfd_clear();
+                    first_pending = 1'b1;
+                end
             end
             if (align !== align_seen) begin
                 align_seen = align;

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import loopmodel  # noqa: E402
+import modelparams  # noqa: E402
 import pllmeasure  # noqa: E402
 
 TYPICAL = os.path.join(os.path.dirname(__file__), "cases", "model_typical.params")
@@ -104,6 +105,7 @@ def reference_loop(params, n, hertz, v_start, run_s, align_fall=3e-9, step=0.1e-
 
     state, time = np.array([v_start, v_start, 0.0]), align_fall
     up = down = False
+    first = True
     reset_at = next_ref = None
     fb_edges = []
     while time < run_s:
@@ -132,6 +134,9 @@ def reference_loop(params, n, hertz, v_start, run_s, align_fall=3e-9, step=0.1e-
             reset_at = time + params["reset_pulse"] if down and reset_at is None else reset_at
         if reset_at is not None and time >= reset_at:
             time, up, down, reset_at = reset_at, False, False, None
+            if first:
+                state[1] += params["first_charge"] / c2
+                first = False
     return np.array(fb_edges)
 
 
@@ -142,6 +147,21 @@ def test_against_plain_integration(model, typical):
     worst = np.max(np.abs(run["fb"] - expected))
     print(f"{expected.size} divided edges from 0.5 V, worst difference from RK4 {worst * 1e15:.1f} fs")
     assert worst < 0.1e-12
+
+
+def test_first_event_charge_against_plain_integration(model, typical):
+    # The charge lands on C2 at the first reset and then shares with C1 through R.
+    params = dict(typical, first_charge=-10e-15)
+    run = model.loop(params, 48, 1, 4, 0.62, 1000)
+    expected = reference_loop(params, 48, 953e6, 0.62, 1e-6)
+    plain = model.loop(typical, 48, 1, 4, 0.62, 1000)
+    assert run["fb"].size == expected.size
+    worst = np.max(np.abs(run["fb"] - expected))
+    moved = abs(run["fb"][1] - plain["fb"][1])
+    print(f"-10 fC at the first event moves the second divided edge by {moved * 1e12:.1f} ps; "
+          f"worst difference from RK4 {worst * 1e15:.1f} fs")
+    assert worst < 0.1e-12
+    assert moved > 10e-12
 
 
 def test_step_is_converged(tmp_path, model, typical):
@@ -203,3 +223,15 @@ def test_garbled_edge_file_raises(tmp_path):
     path.write_text("ref 5.0e-08\nfb 5.0e-08\nfb five\n")
     with pytest.raises(loopmodel.ModelError):
         loopmodel.read_edges(path)
+
+
+def test_standing_skew_holds_start_across_r():
+    # 10 mV over 30 kOhm is 333 nA, which 40 uA delivers in 417 ps of each 50 ns
+    above = modelparams.standing_skew(0.61, 0.60, 40e-6, 30e3)
+    below = modelparams.standing_skew(0.59, 0.60, 40e-6, 30e3)
+    close = modelparams.standing_skew(0.6001, 0.60, 40e-6, 30e3)
+    print(f"standing skew {above * 1e12:.1f} ps above lock, {below * 1e12:.1f} ps below, "
+          f"{close * 1e12:.1f} ps at 0.1 mV")
+    assert above == pytest.approx(-416.7e-12, rel=1e-3)
+    assert below == pytest.approx(416.7e-12, rel=1e-3)
+    assert close == pytest.approx(-100e-12)

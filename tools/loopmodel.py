@@ -17,7 +17,7 @@ import spicerun
 
 SOURCES = ("rtl/band_select.sv", "rtl/pll_model_pkg.sv", "rtl/pll_model.sv", "benches/model_tb.sv")
 SCALARS = ("icp_up", "icp_dn", "reset_pulse", "pulse_skew", "r", "c1", "c2", "hold_v", "r_hold", "v_start",
-           "kvco_over_f")
+           "kvco_over_f", "first_charge")
 RANGES = {0: range(32, 48), 1: range(45, 64)}
 RESULT = re.compile(r"^result (\d+) (\d+) (\d+) (\d+) (\d+) (\S+)$", re.M)
 TIMEOUT_S = 120

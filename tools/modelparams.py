@@ -1,6 +1,7 @@
 """Loop model parameters from block simulations at the run's corner."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -9,6 +10,9 @@ import vcochar
 
 FEED = ("benches/ibias_feed.spice",)
 CONTROL_V = 0.6
+REFERENCE_S = 50e-9
+CHARGE_EVENTS = 3
+LEAST_SKEW_S = 100e-12
 
 
 def echoed(output, names):
@@ -134,3 +138,63 @@ def hold_source(env):
     values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], "hold_source.log"), 600, short=True),
                     ("hold_open", "hold_loaded"))
     return values["hold_open"], (values["hold_open"] - values["hold_loaded"]) / 1e-6
+
+
+def standing_skew(v_start, v_lock, icp, r):
+    """fb - ref that holds v_start - v_lock across R, the phase error that the lock's tail drains C1 with.
+
+    It is never taken below 100 ps, so that the charges of the gain runs differ by far more than the
+    solver's noise.
+    """
+    skew = -(v_start - v_lock) * REFERENCE_S / (icp * r)
+    return skew if abs(skew) >= LEAST_SKEW_S else (LEAST_SKEW_S if skew >= 0 else -LEAST_SKEW_S)
+
+
+def charge_events(env, name, vout, skew_s, vco_hz):
+    """Net charge into out (UP positive) of each of the first events from the pump's idle state, and the
+    skew fb - ref at the pins of the last one."""
+    vdd = env["vdd"]
+    half = vdd / 2
+    high = 1.0 / vco_hz - 100e-12
+    body = "\n".join([
+        f"Vdd vdd 0 {vdd}", "Xfeed ibias vdd 0 ibias_feed",
+        f"Vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)", "Rref ref_src ref 50",
+        f"Vfb fb_src 0 pulse(0 {vdd} {10e-9 + skew_s:.6e} 100p 100p {high:.6e} 50n)", "Rfb fb_src fb 50",
+        "Cwfb fb 0 10f",
+        f"Vhold hold_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)", "Rhold hold_src hold 1k",
+        "Xpfd ref fb hold upb dn vdd 0 pfd", "Cwupb upb 0 4f", "Cwdn dn 0 4f",
+        "Xcp upb dn out ibias vdd 0 chargepump", f"Vout out 0 {vout:.5f}",
+    ])
+    lines = ["save ref fb i(vout)", f"tran 2p {10 + 50 * CHARGE_EVENTS}n 0 5p"]
+    for event in range(CHARGE_EVENTS):
+        start = 7 + 50 * event
+        lines += [f"meas tran charge_{event} integ i(vout) from={start}n to={start + 50}n",
+                  f"echo event_{event} $&charge_{event}"]
+    lines += [f"meas tran ref_edge when v(ref)={half} rise={CHARGE_EVENTS}",
+              f"meas tran fb_edge when v(fb)={half} rise={CHARGE_EVENTS}",
+              "let skew = fb_edge - ref_edge", "echo event_skew $&skew"]
+    deck = os.path.join(env["dir"], f"{name}.spice")
+    spicerun.write_deck(deck, "pump charge per event", env, body, "\n".join(lines), includes=FEED)
+    names = [f"event_{event}" for event in range(CHARGE_EVENTS)] + ["event_skew"]
+    values = echoed(spicerun.run_ngspice(deck, os.path.join(env["dir"], f"{name}.log"), 1800), names)
+    return [values[f"event_{event}"] for event in range(CHARGE_EVENTS)], values["event_skew"]
+
+
+def pump_charges(env, vout, skew_s, vco_hz):
+    """Charge gain of the PFD driving the pump from coincident edges to skew_s, and the first event's extra
+    charge, output held at vout.
+
+    fb is high for one VCO period, as the divider's first cell makes it. The DN flip-flop clears about
+    40 ps sooner when fb has fallen before the reset, so with fb leading by some hundred picoseconds each
+    event takes less DN charge than the slope near the balance gives. The pump starts idle, as the loop
+    does, and its slow bias nodes give the first event a charge unlike the rest. The last event stands
+    for the loop's steady events.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        aligned = pool.submit(charge_events, env, "charge_aligned", vout, 0.0, vco_hz)
+        skewed = pool.submit(charge_events, env, "charge_skewed", vout, skew_s, vco_hz)
+        (aligned_charges, aligned_skew), (skewed_charges, skewed_skew) = aligned.result(), skewed.result()
+    gain = (skewed_charges[-1] - aligned_charges[-1]) / (skewed_skew - aligned_skew)
+    if not gain > 0:
+        raise spicerun.SimulationError(f"pump charge does not rise with skew: {aligned_charges}, {skewed_charges}")
+    return gain, aligned_charges[0] - aligned_charges[-1]

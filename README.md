@@ -89,8 +89,8 @@ These commands do the work on a fresh machine with the tools of this workplace (
 | Bench | What it runs | Figures |
 |---|---|---|
 | `pump` | pump deck, UP or DN held on, output swept 0.4 to 0.8 V, 20 mismatch samples, and each run keeps both sweeps in `pump_sweep.data` | `mismatch_pct`, `icp_ua` |
-| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4 and 0.8 V, with its hold-level point between them (the bench fails on a tuning that is not monotonic), the divider at the VCO's top speed for 3.2 divided periods, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, the phase margin of every ratio with the Kvco of its searched code at its lock voltage, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_phase_margin_deg`, `logic_failures` |
-| `lock` | the search's trial codes and the VCO's tuned lock voltage on the first divider cell and the output buffer, with the offset bench's own deck at the corner beside them; the loop model from 10 mV above the tuned voltage, and the pump's inner nodes after six events at the bench's balance; then side by side the settling run from 10 mV above the tuned voltage (reference on the first fb edge, lasting 1.25 times the model's settling and one window more) and the locked run (ten reference periods from the tuned voltage, reference at the bench's balance, pump nodes as they stand between events). Each run continues from a pre-run of the whole core with the reference held low, which stops on the first fb edge: the run starts 1 ns before it from every node's pre-run voltage | `settle_us`, `settled_phase_error_ps`, `static_phase_offset_ps`, `locked_skew_ps`, `bench_balance_ps`, `offset_gap_ps`, `offset_movement_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `model_settle_us`, `model_error_pct` |
+| `calibration` | every code of both ranges at the hold level, the band search of `rtl/band_select.sv` in Icarus for every ratio, each returned code at 0.4 and 0.8 V, with its hold-level point between them (the bench fails on a tuning that is not monotonic), the divider at the VCO's top speed for 3.2 divided periods, a start from the ring's common-mode latch; the tuning runs load the VCO with the first divider cell and the buffer, the divider runs with the whole divider; then the loop model on this corner's block runs: acquisition at N = 48 on its searched code from 0.6 V, with the pump gain and first-event charge measured for that start, the phase margin of every ratio with the Kvco of its searched code at its lock voltage and the pump's DC currents, and band_select around the model from power-up for every ratio of both ranges | `coverage_margin_mv`, `search_failures`, `divider_errors`, `startup_failures`, `icp_ua`, `kvco_over_f_min`, `kvco_over_f_max`, `model_acquisition_us`, `model_phase_margin_deg`, `logic_failures` |
+| `lock` | the search's trial codes and the VCO's tuned lock voltage on the first divider cell and the output buffer, with the offset bench's own deck at the corner beside them; the loop model from 10 mV above the tuned voltage, its pump gain and first-event charge from two runs of the PFD driving the pump from idle with fb as the divider makes it (`doc/notes/model-agreement-pump-charge.rst`), and the pump's inner nodes after six events at the bench's balance; then side by side the settling run from 10 mV above the tuned voltage (reference on the first fb edge, lasting 1.25 times the model's settling and one window more) and the locked run (ten reference periods from the tuned voltage, reference at the bench's balance, pump nodes as they stand between events). Each run continues from a pre-run of the whole core with the reference held low, which stops on the first fb edge: the run starts 1 ns before it from every node's pre-run voltage | `settle_us`, `settled_phase_error_ps`, `static_phase_offset_ps`, `locked_skew_ps`, `bench_balance_ps`, `offset_gap_ps`, `offset_movement_ps`, `vctrl_ripple_mv`, `power_mw`, `residual_skew_ps`, `model_settle_us`, `model_error_pct` |
 | `margin` | the pump's Icp and the loop filter's R, C1 and C2 from block runs at the corner, then the loop model's phase margin for every ratio of both ranges at Kvco/f of 0.30 and 0.60 /V | `phase_margin_deg`, `crossover_mhz` |
 | `acquire` | the search's trial codes, then the closed loop from the release with C1 at the hold level, hold and align driven by the kit's flip-flops clocked by the buffered reference, released on the first reference edge, 10 ns after the start, and run for 0.65 us after the release; the flip-flops run only until 30 ns after the release, and the loop continues from every node's voltage there with align and hold held low by sources | `frequency_error_pct`, `settle_us`, `hold_level_v` |
 | `drift` | the search at -40 C and at 105 C, and each code locked at the other extreme (typical process and supply) | `drift_coverage_margin_mv` |
