@@ -224,26 +224,40 @@ def offset_balance(env):
 
 
 def model_lock(env, code, vtuned, ftuned, slope, tuned_points):
-    """The lock row's start on the loop model, with this corner's blocks and the tuning runs' points."""
+    """The lock row's start on the loop model from above and from below, with this corner's blocks and the
+    tuning runs' points; returns the settling time of each side (1 above, -1 below)."""
     up, down = modelparams.pump_currents(env)
-    reset_pulse, pulse_skew = modelparams.pfd_pulses(env)
     r, c1, c2 = modelparams.filter_values(env)
     hold_v, r_hold = modelparams.hold_source(env)
+
+    # The pump's gain is its charge per event over the phase error that the start holds, with fb as the
+    # divider makes it, not its DC current. Its first event from idle adds a charge of its own.
+    starts = {sign: vtuned + sign * START_OFFSET_V for sign in (1, -1)}
+    skews = {sign: modelparams.standing_skew(v_start, vtuned, 0.5 * (up + down), r) for sign, v_start in starts.items()}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pulses = pool.submit(modelparams.pfd_pulses, env)
+        jobs = {sign: pool.submit(modelparams.pump_charges, env, starts[sign], skews[sign], TARGET_HZ,
+                                  "charge_above" if sign > 0 else "charge_below") for sign in starts}
+        charges = {sign: job.result() for sign, job in jobs.items()}
+        reset_pulse, pulse_skew = pulses.result()
 
     # the tuned point, and the other tuning points that lie clear of those kept
     points = [(vtuned, ftuned)]
     for volts, hertz in tuned_points:
         if all(abs(volts - kept) > 0.01 for kept, _ in points):
             points.append((volts, hertz))
-    params = {"icp_up": up, "icp_dn": down, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
-              "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": vtuned,
-              "kvco_over_f": slope, "vco": {(HIGH_RANGE, code): sorted(points)}}
     model = loopmodel.LoopModel(os.path.join(env["dir"], "model"))
-    settles = {sign: model.settle_us(params, RATIO_N, HIGH_RANGE, code, vtuned + sign * START_OFFSET_V, MODEL_RUN_NS)
-               for sign in (1, -1)}
-    print(f"  model: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-          f"C2 {c2 * 1e12:.3f} pF, settles in {settles[1]:.3f} us from above and {settles[-1]:.3f} us from below",
-          flush=True)
+    settles = {}
+    for sign, v_start in starts.items():
+        gain, first_charge = charges[sign]
+        params = {"icp_up": gain, "icp_dn": gain, "reset_pulse": reset_pulse, "pulse_skew": pulse_skew,
+                  "r": r, "c1": c1, "c2": c2, "hold_v": hold_v, "r_hold": r_hold, "v_start": v_start,
+                  "kvco_over_f": slope, "first_charge": first_charge, "vco": {(HIGH_RANGE, code): sorted(points)}}
+        settles[sign] = model.settle_us(params, RATIO_N, HIGH_RANGE, code, v_start, MODEL_RUN_NS)
+        print(f"  model from {sign * START_OFFSET_V * 1e3:+.0f} mV: Icp {up * 1e6:.2f}/{down * 1e6:.2f} uA at DC, "
+              f"{gain * 1e6:.2f} uA in charge over {skews[sign] * 1e12:.0f} ps, first event {first_charge * 1e15:.2f} fC, "
+              f"R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, settles in {settles[sign]:.3f} us",
+              flush=True)
     return settles
 
 
