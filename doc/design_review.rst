@@ -295,9 +295,8 @@ Review of the drawn core
 ------------------------
 
 A review of the landed core at three corners, with its PFD and pump drawn and extracted,
-found the following cases that this revision answers. The cases that concern the sampled
-phase margin, the model's pump gain, acquisition at other ratios, drift at other corners,
-the records and the jitter stretch are answered in later revisions.
+found the following cases. L11, L12, L17 and L18 were answered first, L13 to L16 and L19 in
+the revision that followed, and L20 is still open.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +327,49 @@ the records and the jitter stretch are answered in later revisions.
        with the pump's slow nodes as they stand between events.
      - own rows offset_agreement (``lock.offset_gap_ps``) and offset_settled
        (``lock.offset_movement_ps``); ``lock.settled_phase_error_ps`` is printed
+   * - L13
+     - phase_margin and filter_margin evaluated the continuous-time loop. The pump acts once
+       per reference period, and a sampled evaluation was expected to give well under the 72
+       degrees printed at fast_hot.
+     - serious
+     - Both figures are the sampled loop's: each period's charge is an impulse into the filter
+       and the divided edge the sample (impulse-invariant loop gain in closed form). The
+       half-period-delay estimate and the continuous-time margin are printed beside it. The
+       filter is unchanged, because filter_margin stays above 50 degrees (55.9 at fast_hot in
+       a margin bench run at this revision, model).
+     - rows phase_margin (``calibration.model_phase_margin_deg``) and filter_margin
+       (``margin.phase_margin_deg``); ``tests/test_model.py`` holds the closed form to the sum
+       over every alias, which a factor of 2 in T or in the gain would fail
+   * - L14
+     - The model took Icp from DC currents. At slow_cold the transistors settled in 0.353 us
+       and the model in 0.300 us, 15 % of the 20 % limit.
+     - serious
+     - Two causes were found: fb is a 1.1 ns pulse, which falls before the PFD's reset when it
+       leads by some hundred picoseconds and shortens the DN charge, and the first event from
+       idle carries extra charge. The model's pump gain is the charge per event over the
+       start's standing skew and its first event's charge is measured, at the run's corner and
+       start voltage. The VCO's gate on C2 and Kvco at the start moved the figure by less
+       than 0.2 %.
+     - row model_agreement (``lock.model_error_pct``); doc/notes/model-agreement-pump-charge.rst
+   * - L15
+     - Acquisition was run at N = 48 only, while the datasheet told the user to allow 1.5 us
+       after done at any ratio. At slow_cold the ratio with the least coverage margin starts
+       80 to 100 mV from its lock voltage.
+     - serious
+     - The own row acquisition_every_ratio times the model from the hold level on every
+       ratio's searched code. It is missed at slow_cold (ratio 63, over 2 us) after three
+       attempts (larger R, smaller C1, centred starts), and the datasheet states the time to
+       allow at each corner.
+     - own row acquisition_every_ratio (``calibration.model_acquisition_worst_us``), listed in
+       ``signoff/pending``; doc/notes/acquisition-every-ratio.rst
+   * - L16
+     - drift_coverage ran at tt and 1.2 V only, while the datasheet said that the search need
+       not be repeated when the temperature changes.
+     - serious
+     - The drift case runs at the process and supply of every corner. The hold tables at the
+       other extreme order the ratios by their distance from the hold level, and only the
+       codes that could lie nearest an edge are tuned there.
+     - own row drift_coverage (``drift.drift_coverage_margin_mv``) at every corner
    * - L17
      - 466 CPU minutes in CI: a machine with two cores would need about four hours, over
        CI's 120 minutes.
@@ -342,6 +384,21 @@ the records and the jitter stretch are answered in later revisions.
      - serious
      - The locked row lists every corner.
      - ``pump.mismatch_pct`` in the pump's configuration at every corner
+   * - L19
+     - Two README plots predated the landed pump and ring, pending lacked the CI-time miss,
+       this table marked met rows as pending, and several figures named no run.
+     - medium
+     - The results tables of the README and the datasheet are written by
+       ``tools/results_tables.py`` from the sign-off run's reports, the plots are drawn from
+       that run, and pending lists only what fails or is not built.
+     - ``make tables``, ``make datasheet``; ``tests/test_results_tables.py``
+   * - L20
+     - 2.14 of the 2.22 ps jitter estimate is the threshold reference's noise at the bank
+       gate. The ring alone gives about 0.6 ps.
+     - medium (stretch)
+     - Not answered yet. The reference is to be filtered ahead of the fixed-current device
+       and the V-to-I made quieter.
+     - stretch row jitter; ``jitter_stretch`` in ``signoff/pending``
 
 Review of the PFD's shared drive
 --------------------------------
