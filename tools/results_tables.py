@@ -33,6 +33,7 @@ class Beside:
     name: str
     text: str
     decimals: int = 0
+    signed: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -63,7 +64,7 @@ ENTRIES = (
     Entry("loop_corners", "the same at every corner", "extracted PFD and pump", 4),
     Entry("acquisition", "N = 48 from 0.6 V on the searched code, to 0.1 %", "model", 3),
     Entry("lock", "N = 48 from 10 mV off the locked control voltage on the side the model finds slower (start in mV beside), to 0.1 %",
-          "extracted PFD and pump", 3, beside=(Beside("lock", "start_offset_mv", "from {} mV"),)),
+          "extracted PFD and pump", 3, beside=(Beside("lock", "start_offset_mv", "from {} mV", signed=True),)),
     Entry("static_phase_offset", "mean fb - ref over the last four reference periods of the locked run", "extracted PFD and pump", 2),
     Entry("coverage", "least margin of the locked `vctrl` inside 0.4 to 0.8 V, every ratio of both ranges", "schematic VCO", 1),
     Entry("pump_mismatch", "worst abs(Iup - Idn) / Icp over 0.4 to 0.8 V, {samples} mismatch samples", "extracted pump", 2),
@@ -349,7 +350,10 @@ def fill(run, row):
         cell = rounded(text, entry.decimals) + (f" {row.unit}" if row.unit else "")
         for other in entry.beside:
             value = run.logged(entry.config, other.bench, corner, other.name)
-            cell += " " + other.text.format(rounded(value, other.decimals))
+            shown = rounded(value, other.decimals)
+            if other.signed and not shown.startswith("-") and Decimal(shown) != 0:
+                shown = "+" + shown
+            cell += " " + other.text.format(shown)
         row.cells[corner] = cell
     return row
 

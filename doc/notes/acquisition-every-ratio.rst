@@ -6,6 +6,9 @@ searched code, over every ratio of both ranges, against the 1.5 us that the data
 to allow after ``done``. On the calibration bench's parameter sets of the clean-clone CI run of
 6d77282 (model), the slowest ratio settles in 0.953 us at typical (range 0, ratio 35), 2.317 us at
 slow_cold (range 1, ratio 63) and 0.346 us at fast_hot (range 1, ratio 48). Slow_cold misses.
+With the pump gain taken from its charge per event (doc/notes/model-agreement-pump-charge.rst),
+the clean-clone CI run of a418fe4 gives 1.103, 2.452 and 0.465 us (model), with the same ratio
+setting the figure at slow_cold. The attempts below were run on the parameter sets of 6d77282.
 
 Cause: two things meet at slow_cold. First, range 1 reaches only 1222 MHz on code 15 at the hold
 level, so ratio 63 (1260 MHz) starts 98 mV below its lock voltage of 0.691 V. Every other ratio
