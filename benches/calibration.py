@@ -94,9 +94,11 @@ def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
 
     # phase margin with the Kvco of each ratio's searched code at its lock voltage, on the pump's DC currents
     small_signal = dict(params, icp_up=up, icp_dn=down)
+    locks = {key: locked_voltage(tuning[(key[0], band)], key[1] * pllmeasure.REFERENCE_HZ)
+             for key, band in searched.items()}
     margins = []
     for (high, n), band in sorted(searched.items()):
-        volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
+        volts = locks[(high, n)]
         kvco_hz = n * pllmeasure.REFERENCE_HZ * slope_at(tuning[(high, band)], volts)
         loop = model.open_loop(small_signal, n, kvco_hz)
         margins.append((loop.phase_margin_deg, high, n, loop))
@@ -109,9 +111,8 @@ def model_figures(env, table, tuning, searched, kvco, up, down, hold_v, r_hold):
     acquisitions = []
     for (high, n), band in sorted(searched.items()):
         settle = model.settle_us(params, n, high, band, hold_v, EVERY_RATIO_RUN_NS)
-        volts = locked_voltage(tuning[(high, band)], n * pllmeasure.REFERENCE_HZ)
         acquisitions.append((settle, high, n))
-        print(f"  model: range {high}, ratio {n} on code {band} from {hold_v:.3f} V to {volts:.3f} V settles in "
+        print(f"  model: range {high}, ratio {n} on code {band} from {hold_v:.3f} V to {locks[(high, n)]:.3f} V settles in "
               f"{settle:.3f} us", flush=True)
     slowest = max(acquisitions)
 

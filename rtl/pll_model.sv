@@ -75,33 +75,32 @@ module pll_model (
         return character <= " ";
     endfunction
 
+    // index just past the run of digits that starts at k
+    function automatic int digits_end(input string text, input int k);
+        while (k < text.len() && is_digit(text[k])) k++;
+        return k;
+    endfunction
+
     // a decimal number such as 40e-6, -0.5 or 1.5E+3, with nothing after it
     function automatic bit is_number(input string text);
-        int k, mantissa, exponent;
+        int k, start, mantissa;
         k = 0;
         if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
-        mantissa = 0;
-        while (k < text.len() && is_digit(text[k])) begin
-            k++;
-            mantissa++;
-        end
+        start    = k;
+        k        = digits_end(text, k);
+        mantissa = k - start;
         if (k < text.len() && text[k] == ".") begin
-            k++;
-            while (k < text.len() && is_digit(text[k])) begin
-                k++;
-                mantissa++;
-            end
+            start    = k + 1;
+            k        = digits_end(text, start);
+            mantissa = mantissa + k - start;
         end
         if (mantissa == 0) return 1'b0;
         if (k < text.len() && (text[k] == "e" || text[k] == "E")) begin
             k++;
             if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
-            exponent = 0;
-            while (k < text.len() && is_digit(text[k])) begin
-                k++;
-                exponent++;
-            end
-            if (exponent == 0) return 1'b0;
+            start = k;
+            k     = digits_end(text, k);
+            if (k == start) return 1'b0;
         end
         return k == text.len();
     endfunction
