@@ -192,7 +192,7 @@ Levers left, each small against the gap: the calibration bench's divider runs (s
 
 ## Budgets that the design still contradicts
 
-- **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.1 uA at typical and 53.6 uA at fast_hot (calibration, extracted pump, clean-clone run of b27df64). The filter is sized for it (`doc/notes/loop-filter-tail.rst`).
+- **Icp follows the supply.** With the bias fed through rppd from the supply, Icp is 28.3 uA at slow_cold, 40.2 uA at typical and 53.6 uA at fast_hot at DC (calibration, extracted pump, clean-clone runs of a418fe4 and b797de9). The filter is sized for it (`doc/notes/loop-filter-tail.rst`), but this 1.9:1 spread is what keeps acquisition at every ratio from meeting 1.5 us at slow_cold without losing the sampled margin at fast_hot (`doc/notes/acquisition-every-ratio.rst`).
 - **VCO at slow_cold.** Skew devices in the ring let the high range reach 1222 MHz at code 15 and the hold level at slow_cold, with vr at 0.94 V, and the calibration bench releases every ratio at every corner (clean-clone run of 60979e8, schematic VCO). The bank still compresses at the top codes there, where Kvco/f falls to 0.31 /V, and at range 1, code 4 Kvco/f is 0.44 /V at slow_cold and 0.56 /V at fast_hot, against 0.45 to 0.55 /V (VCO runs on the schematic, outside CI) (`doc/notes/vco-slow-cold-headroom.rst`, `doc/notes/vco-kvco-spread.rst`).
 - **Static phase offset aim.** The row's 40 ps is met at every corner, but the loop reads 14.9 ps at typical and 17.8 ps at slow_cold against an aim of 10 ps (clean-clone run of a418fe4). No size of the UP switch moved slow_cold without overshooting the other corners (`doc/notes/pump-switch-charge-balance.rst`).
 - **PFD reset pulse.** 418 ps at typical, 659 ps at slow_cold and 289 ps at fast_hot on the extracted PFD (clean-clone run of a418fe4), against 250 to 350 ps. Only the lower bound, which the pump needs, is held. No fixed gate delay fits the window over the corners' 2:1 spread (`doc/notes/pfd-reset-pulse-fast-hot.rst`).
