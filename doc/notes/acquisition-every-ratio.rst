@@ -60,3 +60,8 @@ the top of range 1, both outside this filter.
 The model figures of this note come from ``python3`` runs of ``tools/loopmodel.py``'s
 ``LoopModel.settle_us`` on the parameter files that the calibration bench wrote in that CI run,
 with R or C1 scaled as listed.
+
+The row uses the pump gain and the first event's charge that the calibration bench measures for
+N = 48 from 0.6 V. The first event's charge moves steeply with the start voltage, and the hold
+level lies 7 to 20 mV from 0.6 V at the corners, so each ratio's figure carries that
+approximation.
