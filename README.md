@@ -33,7 +33,7 @@ The figures below come from the clean-clone run of `.ci/run` of b7af6b7, the fin
 | loop_corners: the same at every corner | at most 0.1 % | 0.0421 % | 0.0373 % | 0.0855 % | extracted PFD and pump | met |
 | acquisition: N = 48 from 0.6 V on the searched code, to 0.1 % | at most 1.5 us | 0.228 us | 1.089 us | 0.241 us | model | met |
 | lock: N = 48 from 10 mV off the locked control voltage on the side the model finds slower (start in mV beside), to 0.1 % | at most 0.6 us | 0.241 us from +10 mV | 0.366 us from +10 mV | 0.225 us from -10 mV | extracted PFD and pump | met |
-| static_phase_offset: mean fb - ref over the last four reference periods of the locked run | at most 40 ps | 14.88 ps | 17.78 ps | 8.09 ps | extracted PFD and pump | met |
+| static_phase_offset: magnitude of the mean fb - ref over the last four reference periods of the locked run | at most 40 ps | 14.88 ps | 17.78 ps | 8.09 ps | extracted PFD and pump | met |
 | coverage: least margin of the locked `vctrl` inside 0.4 to 0.8 V, every ratio of both ranges | at least 0 mV | 156.3 mV | 109.3 mV | 157.3 mV | schematic VCO | met |
 | pump_mismatch: worst abs(Iup - Idn) / Icp over 0.4 to 0.8 V, 20 mismatch samples | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | met |
 | phase_margin: least over every ratio of both ranges, at the searched code's Kvco, sampled loop (continuous-time figure beside) | at least 50 deg | 66.86 deg continuous 76.35 | 72.13 deg continuous 77.34 | 56.23 deg continuous 72.43 | model | met |
@@ -51,13 +51,13 @@ The figures below come from the clean-clone run of `.ci/run` of b7af6b7, the fin
 | vctrl_ripple (own row): peak to peak over the last four reference periods in lock | at most 10 mV | 5.57 mV | 7.48 mV | 5.74 mV | extracted PFD and pump | met |
 | offset_settled (own row): movement of fb - ref over the locked run's last eight periods | at most 1 ps | 0.41 ps | 0.63 ps | 0.44 ps | extracted PFD and pump | met |
 | offset_agreement (own row): locked run against the offset bench's balance at the same corner | at most 5 ps | 0.09 ps | 1.75 ps | 4.81 ps | extracted PFD and pump | met, with 0.19 ps to spare at fast_hot |
-| settled_phase_error (own figure, no limit): mean fb - ref over the four periods after the lock row's window | none | 373 ps | 628 ps | 267 ps | extracted PFD and pump | printed |
+| settled_phase_error (own figure, no limit): magnitude of the mean fb - ref over the four periods after the lock row's window | none | 373 ps | 628 ps | 267 ps | extracted PFD and pump | printed |
 | division_ratio (own row): ratios 32, 33, 34, 36, 40, 47 and 63 at the VCO's top speed | 0 errors | 0 | 0 | 0 | schematic | met |
 | band_search_release (own row): the search releases every ratio of both ranges | 0 failures | 0 | 0 | 0 | schematic VCO and RTL | met |
 | latched_start (own row): the ring starts from the common-mode latch | 0 failures | 0 | 0 | 0 | schematic | met |
 | drift_coverage (own row): code searched at one temperature extreme, locked at the other | at least 0 mV | 56.3 mV | 7.4 mV | 37.2 mV | schematic | met |
 | reference_startup (own row): VCO threshold reference after a 100 ns supply ramp | at most 1000 ns | 260 ns | 374 ns | 209 ns | schematic VCO | met |
-| static_phase_offset (PFD configuration): skew at the PFD pins at which the UP and DN charges balance | at most 40 ps | 14.98 ps | 16.02 ps | 12.90 ps | extracted PFD and pump | met |
+| static_phase_offset (PFD configuration): magnitude of the skew at the PFD pins at which the UP and DN charges balance | at most 40 ps | 14.98 ps | 16.02 ps | 12.90 ps | extracted PFD and pump | met |
 | drive_skew (PFD configuration, own row): dn rise less upb fall at the pump's pins, less the buffered clocks' skew | -5 to 5 ps | -1.4 ps | -3.1 ps | 0.9 ps | extracted PFD and pump | met |
 | pump_mismatch (charge pump configuration): worst of 20 mismatch samples, every corner | at most 8 % | 2.70 % | 4.53 % | 3.04 % | extracted pump | met |
 
