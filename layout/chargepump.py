@@ -36,7 +36,9 @@ def dummy_p():
     return pmos("vdd", "vdd", "vdd", *MIRROR_P, ng=2)
 
 
-# NMOS mirror row, common centroid: dn D, ref R, bias B, cascode bias sink S as D R B D R S R D B R D
+# NMOS mirror row, common centroid: dn D, ref R, bias B, cascode bias sink S as D R B D R S R D B R D.
+# Substrate ties at both ends and on either side of S keep every part of the row's N+ diffusion
+# within 11.5 um of a tie, inside the latch-up rule's 20 um.
 def dn_unit():
     return nmos("dn_src", "ibias", "dn_casc", *MIRROR_N)
 
@@ -61,8 +63,9 @@ def diode_unit():
     return pmos("pref_src", "pgate", "pref_casc", *MIRROR_P, ng=2)
 
 
-ROW_N_MIRROR = [("ptap", "vss"), dummy_n(), dn_unit(), ref_unit(), bias_unit(), dn_unit(), ref_unit(),
-                sink_unit(), ref_unit(), dn_unit(), bias_unit(), ref_unit(), dn_unit(), dummy_n(), ("ptap", "vss")]
+ROW_N_MIRROR = [("ptap", "vss"), dummy_n(), dn_unit(), ref_unit(), bias_unit(), dn_unit(), ref_unit(), ("ptap", "vss"),
+                sink_unit(), ("ptap", "vss"), ref_unit(), dn_unit(), bias_unit(), ref_unit(), dn_unit(), dummy_n(),
+                ("ptap", "vss")]
 
 # PMOS mirror row, common centroid: up U, diode P as U P P U U P P U, with a well tie at the centre
 ROW_P_MIRROR = [("ntap", "vdd"), dummy_p(), up_unit(), diode_unit(), diode_unit(), up_unit(), ("ntap", "vdd"),

@@ -209,8 +209,9 @@ rows, next to the spines and in the same order (park inverters, park switch, sou
 cascode). The out, upb and dn spines run only between the switch rows, with the vss and vdd
 spines between out and the drives, where the old spines ran the whole height of the cell
 and put 8.7 fF between dn and out and 10.6 fF between dn and upb. The gate tracks keep a
-quiet track between dn and upb. The PMOS mirror row has a well tie at its centre, which the
-longer row needs for the latch-up rule.
+quiet track between dn and upb. The PMOS mirror row has a well tie at its centre, and the
+NMOS mirror row a substrate tie on either side of its centre unit, which the longer rows need
+for the latch-up rule.
 
 Ideas that were not taken
 ~~~~~~~~~~~~~~~~~~~~~~~~~

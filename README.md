@@ -130,7 +130,7 @@ In the PFD, PMOS devices sit in one row under an n-well and NMOS devices in a ro
 
 ![PFD layout](doc/pfd_layout.png)
 
-In the pump, the NMOS mirror units (bias diode, reference leg, DN output and the PMOS cascode bias sink) sit in one common-centroid row and the PMOS mirror units in another, each with dummies at both ends. The UP and DN paths (park inverters, park switch, source switch, cascode) are placed in the same order at the right end of their rows, next to the spines, so that the drive wiring stays short. The out, upb and dn spines run only between the switch rows, with the vdd and vss spines between out and the drives. The five cap_cmim decoupling capacitors take most of the 83.7 um by 281.1 um.
+In the pump, the NMOS mirror units (bias diode, reference leg, DN output and the PMOS cascode bias sink) sit in one common-centroid row and the PMOS mirror units in another, each with dummies at both ends. Substrate ties at both ends of the NMOS row and on either side of the sink unit at its centre keep every part of the N+ diffusion outside the n-well within 11.5 um of a tie, inside the kit's 20 um latch-up rule (LU.b), and the PMOS row has a well tie at its centre. The UP and DN paths (park inverters, park switch, source switch, cascode) are placed in the same order at the right end of their rows, next to the spines, so that the drive wiring stays short. The out, upb and dn spines run only between the switch rows, with the vdd and vss spines between out and the drives. The five cap_cmim decoupling capacitors take most of the 83.7 um by 281.1 um.
 
 ![Charge pump layout](doc/chargepump_layout.png)
 
