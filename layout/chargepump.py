@@ -38,7 +38,7 @@ def dummy_p():
 
 # NMOS mirror row, common centroid: dn D, ref R, bias B, cascode bias sink S as D R B D R S R D B R D.
 # Substrate ties at both ends and on either side of S keep every part of the row's N+ diffusion
-# within 11.5 um of a tie, inside the latch-up rule's 20 um.
+# within the latch-up rule's 20 um of a tie.
 def dn_unit():
     return nmos("dn_src", "ibias", "dn_casc", *MIRROR_N)
 
